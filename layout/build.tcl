@@ -1,0 +1,33 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build]
+foreach folder {mag gds lef} {
+    file mkdir [file join $build $folder]
+}
+source [file join $root layout rules.tcl]
+source [file join $root layout draw.tcl]
+
+set leaves $::env(LEAVES)
+foreach leaf $leaves {
+    source [file join $root layout $leaf.tcl]
+}
+
+drc off
+snap internal
+cd [file join $build mag]
+foreach leaf $leaves {
+    # a stale .mag would be loaded and painted over
+    file delete $leaf.mag
+    if {[catch {
+        load $leaf -silent
+        ${leaf}::draw
+        select top cell
+        save $leaf
+        gds write [file join $build gds $leaf.gds]
+        lef write [file join $build lef $leaf.lef]
+    } message]} {
+        puts stderr "$leaf: $message"
+        exit 1
+    }
+}
+
+quit -noprompt

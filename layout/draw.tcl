@@ -1,0 +1,79 @@
+namespace eval draw {}
+
+proc draw::um {value} {
+    return [format %.3fum $value]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# a contact strip; li runs past the long ends because li.5 wants 0.08 on one axis
+proc draw::contact {ctype x1 y1 x2 y2 {metal 0}} {
+    set s $rules::li_surround
+    rect $ctype $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect li [expr {$x1 - $s}] $y1 [expr {$x2 + $s}] $y2
+    } else {
+        rect li $x1 [expr {$y1 - $s}] $x2 [expr {$y2 + $s}]
+    }
+    if {$metal} {
+        mcon $x1 $y1 $x2 $y2
+    }
+}
+
+proc draw::mcon {x1 y1 x2 y2} {
+    set a $rules::m1_surround
+    set e $rules::m1_surround_end
+    rect mcon $x1 $y1 $x2 $y2
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect m1 [expr {$x1 - $e}] [expr {$y1 - $a}] [expr {$x2 + $e}] [expr {$y2 + $a}]
+    } else {
+        rect m1 [expr {$x1 - $a}] [expr {$y1 - $e}] [expr {$x2 + $a}] [expr {$y2 + $e}]
+    }
+}
+
+proc draw::via1 {x1 y1 x2 y2} {
+    set e $rules::via1_m1_end
+    rect via1 $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    rect m2 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+}
+
+# one MOS finger with the channel at x0..x0+l, y0..y0+w; source column left, drain column right
+proc draw::mos {kind x0 y0 w l {metal {}}} {
+    switch -- $kind {
+        nfet {set diff ndiff; set ctype ndc}
+        pfet {set diff pdiff; set ctype pdc}
+        default {error "draw::mos: unknown device kind \"$kind\""}
+    }
+    set g $rules::gate_to_contact
+    set c $rules::contact
+    set s $rules::diff_surround
+    set x1 [expr {$x0 + $l}]
+    set y1 [expr {$y0 + $w}]
+    if {$w < $c + 2 * $s - 1e-6} {
+        error "draw::mos: width $w is too narrow for a contact column"
+    }
+
+    rect $diff [expr {$x0 - $g - $c - $s}] $y0 [expr {$x1 + $g + $c + $s}] $y1
+    rect poly $x0 [expr {$y0 - $rules::gate_extension}] $x1 [expr {$y1 + $rules::gate_extension}]
+
+    set source [list [expr {$x0 - $g - $c}] [expr {$y0 + $s}] [expr {$x0 - $g}] [expr {$y1 - $s}]]
+    set drain [list [expr {$x1 + $g}] [expr {$y0 + $s}] [expr {$x1 + $g + $c}] [expr {$y1 - $s}]]
+    contact $ctype {*}$source [expr {"source" in $metal}]
+    contact $ctype {*}$drain [expr {"drain" in $metal}]
+    return [dict create source $source drain $drain]
+}
+
+proc draw::pin {name layer x1 y1 x2 y2 {use signal}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    select area label
+    port make
+    port use $use
+    port class inout
+    select clear
+}
