@@ -1,17 +1,18 @@
 LEAVES := wta_element
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/line_detector.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout schematics extracted hand mismatch test signoff clean
+.PHONY: all layout schematics extracted hand mismatch wta_op review test signoff clean
 
 all: layout schematics extracted hand
 
 $(PYTHON):
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest
 
 layout: $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
@@ -32,14 +33,19 @@ extracted: layout
 
 hand: $(PYTHON)
 	mkdir -p build/analysis
-	$(PYTHON) analysis/hand.py > build/analysis/hand.txt
+	$(PYTHON) -m analysis.hand > build/analysis/hand.txt
 	cat build/analysis/hand.txt
 
 mismatch: $(PYTHON)
-	$(PYTHON) analysis/mismatch.py
+	$(PYTHON) -m analysis.mismatch
 
 wta_op: $(PYTHON) extracted
-	$(PYTHON) analysis/wta_op.py
+	$(PYTHON) -m analysis.wta_op
+
+review:
+	mkdir -p build/review
+	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' analysis/review/output_load_fall.sp > build/review/output_load_fall.sp
+	cd build/review && ngspice -b output_load_fall.sp | grep ' = '
 
 test: $(PYTHON)
 	PYTHON=$(PYTHON) tests/run

@@ -1,0 +1,135 @@
+import argparse
+from concurrent.futures import ThreadPoolExecutor
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from analysis.mismatch import SPICEINIT
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "line_detector.limits.toml"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+DECK = """* wta_element operating points at {corner}
+.lib {models} {process}
+.temp {temp}
+.include {netlist}
+vdd vdd 0 {vdd}
+
+* pixel sources: long pfet mirrors as the input mirror will be
+iref1 g1 0 dc {winner}
+xr1 g1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
+xs1 a1 g1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
+iref2 g2 0 dc {loser}
+xr2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
+xs2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
+
+x1 a1 d1 sink 0 wta_element
+x2 a2 d2 sink 0 wta_element
+xo1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+xo2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+isink sink 0 dc {sink}
+
+.control
+op
+echo "sink_v = $&v(sink)"
+echo "winner_a_v = $&v(a1)"
+echo "loser_a_v = $&v(a2)"
+let margin = v(d1) - v(sink)
+let headroom = {vdd} - v(a1)
+echo "mf_margin_v = $&margin"
+echo "headroom_v = $&headroom"
+.endc
+.end
+"""
+
+
+def corners(path=LIMITS):
+    table = tomllib.loads(Path(path).read_text())
+    found = {entry["name"]: entry for entry in table.get("corner", [])}
+    if not found:
+        raise ValueError(f"{path}: no corners")
+    return found
+
+
+def parse(text, names):
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match and match[1] in names:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                raise ValueError(f"ngspice printed {line.strip()!r}, not a number") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"ngspice printed no {', '.join(missing)}")
+    bad = [name for name, value in values.items() if not math.isfinite(value)]
+    if bad:
+        raise ValueError(f"ngspice printed a non-finite {', '.join(bad)}")
+    return values
+
+
+NAMES = ("sink_v", "winner_a_v", "loser_a_v", "mf_margin_v", "headroom_v")
+SINK_MAX_V = 0.5
+MF_MARGIN_MIN_V = 0.15
+
+
+def problems(values):
+    found = []
+    if values["sink_v"] > SINK_MAX_V:
+        found.append(f"group net at {values['sink_v']:.3f} V, above {SINK_MAX_V} V")
+    if values["mf_margin_v"] < MF_MARGIN_MIN_V:
+        found.append(f"M_F has {values['mf_margin_v']:.3f} V, less than {MF_MARGIN_MIN_V} V")
+    return found
+
+
+def simulate(corner, netlist, winner, loser, sink, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    deck = DECK.format(corner=corner["name"], models=models, process=corner["process"], temp=corner["temp"],
+                       vdd=corner["vdd"], netlist=Path(netlist).resolve(), winner=winner, loser=loser, sink=sink)
+    path = folder / f"{corner['name']}_{winner}_{sink}.sp"
+    path.write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    if run.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {path}: {run.stderr[-400:]}")
+    return parse(run.stdout, NAMES)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--netlist", default=str(ROOT / "build/extracted/wta_element.spice"))
+    parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    netlist = Path(args.netlist)
+    if not netlist.is_file():
+        sys.exit(f"wta_op: {netlist} is missing (make extracted writes it)")
+    table = corners()
+    names = args.corners or list(table)
+    folder = ROOT / "build" / "wta_op"
+
+    # maximum mode carries all five sinks through one winner, centroid mode one
+    cases = [(name, mode, sink) for name in names for mode, sink in (("maximum", 7.5e-6), ("centroid", 1.5e-6))]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda case: simulate(table[case[0]], netlist, 12e-9, 10e-9, case[2], folder), cases))
+
+    print(f"{'corner':8} {'mode':9} {'sink_v':>7} {'winner_a':>9} {'loser_a':>8} {'mf_margin':>9} {'headroom':>8}")
+    found = []
+    for (name, mode, sink), values in zip(cases, results):
+        print(f"{name:8} {mode:9} {values['sink_v']:7.3f} {values['winner_a_v']:9.3f} {values['loser_a_v']:8.3f} "
+              f"{values['mf_margin_v']:9.3f} {values['headroom_v']:8.3f}")
+        if mode == "maximum":
+            found += [f"{name}: {problem}" for problem in problems(values)]
+    if found:
+        sys.exit("wta_op: " + "; ".join(found))
+
+
+if __name__ == "__main__":
+    main()

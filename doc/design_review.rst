@@ -1,0 +1,111 @@
+Design review
+=============
+
+This table follows the findings of the review of the line detector
+architecture (DR1 to DR7) and the cases of its second review (SR1 and SR2).
+Each row gives the failing case, the fix taken into the design, and the run
+or test that covers it. Where the part is not built yet, the row names the
+step of the order of work in which it will be, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - high
+     - In maximum mode at ss, -40 °C a ``pfet_01v8`` output diode leaves the
+       winner's ``d`` at or below the group net, M_F leaves saturation and
+       three outputs read high.
+     - M_S of ``wta_element`` is 12/8 µm, which holds the group net at
+       0.479 V at ss, -40 °C (at most 0.5 V), and M_F is 2/0.5 µm with at
+       least 0.6 V across it. The output mirror in ``pfet_01v8_lvt`` with
+       L of 0.35 µm or more comes with ``output_load``. Row 7 counts losers
+       above 0.3 V (``max_mode.loser_v``).
+     - Done: ``make wta_op`` on the extracted element at all five corners
+       (see WTA element). Open: the ``max_mode`` bench (step 4).
+   * - DR2
+     - high
+     - Row 3 sized for 95 % per sample passes 38 of 40 with probability 0.68,
+       and the merge-switch chain and the group tracks add drops of
+       1 mV or more between group nets.
+     - Sizing for 99 % per sample: ``analysis/hand.py`` takes the budget to
+       2.57 % per pixel with a 0.3 mV drop and 3 % resolution. The Pelgrom
+       coefficients are measured first (nfet_01v8 5.44 mV µm, pfet_01v8
+       8.25 mV µm, pfet_01v8_lvt 14.2 mV µm). M_S of 96 µm² takes 0.99 %.
+       Star-connected switches and wide upper-metal tracks come with
+       ``merge_switch`` and the tiler.
+     - Done: ``make mismatch`` (see Threshold mismatch) and ``make hand``
+       with its tests. Open: the ``resolution`` bench (step 4), the switch
+       and track drops (steps 2 and 3).
+   * - DR3
+     - high
+     - A plain diode-connected input mirror large enough for row 3 settles
+       too slowly for row 4.
+     - The input mirror's form is chosen by a sizing study of plain and
+       follower-driven mirrors that reports rows 3 and 4 together, with a
+       loop-stability run. The mirror allowance left by M_S is 2.37 %.
+     - Open: the input-mirror issue (step 1).
+   * - DR4
+     - high
+     - 12 µm photo regions at the 17 µm pitch leave 5.0 µm between deep
+       n-wells, and the KLayout deck's dnwell.2 needs 6.3 µm. A lone leaf
+       hides it.
+     - Photo region at most 10.7 µm wide, DRC on a strip of three abutted
+       columns.
+     - Open: ``photodiode`` and the strip (step 2).
+   * - DR5
+     - high
+     - About 290 mismatch, corner and fault runs with long transients would
+       take hours of CI.
+     - Row 6 quasi-static over 40 samples, the moving spot without
+       mismatch, stepped stimuli as operating points, a run-time table.
+     - Open: the run-time table (step 4). The CI time of each landing is
+       printed by ``.ci/run``.
+   * - DR6
+     - medium
+     - The kit gives a pfet in weak inversion about 0.41 x 2qI of white
+       noise, so a 30 % check against sqrt(4qI) fails a correct circuit.
+     - The hand value takes the coefficient from a single-device ``.noise``
+       run at the drawn size and states the ratio to 2qI.
+     - Open: the input-mirror issue (step 1).
+   * - DR7
+     - medium
+     - A limit of 0.0156 lies below equation 4's exact 0.015625, and 256
+       backgrounds resolve only steps of 1/256.
+     - 1024 fixed-seed backgrounds and a limit of 0.0273 (in the locked
+       limits). The hand analysis prints equation 4 beside an exact
+       enumeration of the winner patterns (16/1024 for n = 20, k = 5).
+     - Done: equation 4 and its enumeration in ``make hand`` and its
+       tests. Open: the ``background`` bench (step 5).
+   * - SR1
+     - --
+     - The outputs have no stated load. A pad or probe of 30 pF on an old
+       winner's ``out`` takes 78.5 µs to fall to 0.3 V through the load at
+       high resistance and 125 °C, so row 4 fails, and a 1 MΩ instrument
+       holds a winner at 0.90 V, which never reads high. Benches with open
+       outputs pass.
+     - The largest capacitive and resistive load on ``out`` is to be stated
+       with ``output_load``, or each output buffered with its current in the
+       supply budget, and every ``line_detector`` bench must load each
+       ``out`` with that load.
+     - Shown: ``make review`` (``analysis/review/output_load_fall.sp``, hh
+       models at 125 °C) gives a load of 1.48 MΩ, the 78.5 µs fall and the
+       0.90 V winner. Open: ``output_load`` and the ``settle`` bench
+       (pending rows ``pitch_output_load`` and ``settle_time``).
+   * - SR2
+     - --
+     - Nothing shields the nanoampere circuits from the spot. The n+ drain
+       of M_S on ``a`` (3.48 µm² extracted) collects photocurrent, about
+       2 % of a 10.7 µm by 17 µm photodiode's under equal light, and the
+       benches inject current electrically.
+     - The tiler covers everything but the photodiodes with a grounded
+       upper-metal shield and keeps metal and fill off the photodiodes, and
+       the rule script checks both.
+     - Open: the tiler and the rule script (pending rows
+       ``tile:tiler:light_shield`` and ``tile:rules:light_shield``).

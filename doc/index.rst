@@ -1,0 +1,9 @@
+azurine-spot reference manual
+=============================
+
+.. toctree::
+   :maxdepth: 1
+
+   wta_element
+   mismatch
+   design_review

@@ -1,0 +1,30 @@
+# azurine-spot
+
+azurine-spot is a library of hand-drawn analog leaf cells for SKY130 (sky130A, 1.8 V devices) and a tiler that assembles them into Hartmann-Shack spot-position detectors for 1 kHz ophthalmic adaptive-optics loops. The first release is one tiled 1-D winner-take-all detector with n = 20 pixels in k = 5 interleaved groups, after the analog centroid detector of *Hartmann-Shack sensor ASICs for real-time adaptive optics in biomedical physics* (section II.B.1).
+
+Every layout is drawn by Magic Tcl procedures in `layout/`, every schematic is hand-written SPICE in `cells/`, and the reference manual is in `doc/`.
+
+## Set-up and use
+
+On a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make` | creates the Python environment `.venv`, draws every leaf cell that exists (`build/mag`, `build/gds`, `build/lef`), copies the schematics to `build/spice`, extracts the layouts (`build/extracted`) and prints the hand analysis |
+| `make test` | runs the project's own tests (pytest and tcltest) and ends with a line `N passed, N failed` |
+
+Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner) and `make signoff`.
+
+## Tools
+
+The build needs Magic, ngspice, Tcl with tcltest, Python 3.11 or newer, and the sky130A PDK under `PDK_ROOT` (default `/opt/pdk`). The Python packages NumPy, SciPy, Matplotlib and pytest are installed from PyPI into `.venv`, and every package named in the architecture is served, so no substitute is used.
+
+Sign-off needs the `signoff` command of the machine, which judges the build against the locked limits in `signoff/line_detector.limits.toml`:
+
+    signoff run signoff/line_detector.toml
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and the design is not signed off.
+
+## Status
+
+Only `wta_element` is drawn so far. It passes signoff's drc, lvs, pex and lef checks and its pitch row. Every other cell, the tile and the benches are listed in `signoff/pending`.
