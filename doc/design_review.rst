@@ -58,7 +58,9 @@ step of the order of work in which it will be, and the item stands in
        hides it.
      - Photo region at most 10.7 µm wide, DRC on a strip of three abutted
        columns.
-     - Open: ``photodiode`` and the strip (step 2).
+     - Done for ``wta_element``: signoff's DRC and LVS run on
+       ``wta_element_strip``, three abutted columns. Open: ``photodiode``
+       and its strip (step 2).
    * - DR5
      - high
      - About 290 mismatch, corner and fault runs with long transients would

@@ -195,11 +195,10 @@ gm/ID as the device moves toward moderate inversion.
 Reproduction
 ------------
 
-The numbers of this section were produced on 2026-12-19 by::
-
-    .venv/bin/python analysis/mismatch.py
-
-run from the repository root with ``PDK_ROOT`` set, using ngspice-45. The
+The numbers of this section were produced on 2026-12-19 by ``make
+mismatch`` (``.venv/bin/python -m analysis.mismatch``), run from the
+repository root with ``PDK_ROOT`` set, using ngspice-45. A second run of the
+same target wrote identical CSV files. The
 script makes 41 ngspice runs (seeds 1 to 40 and the repeat of seed 1), at
 most four at once, and took 69 s of wall time on four cores. It writes the
 points to ``analysis/mismatch_points.csv`` and the pooled coefficients, the

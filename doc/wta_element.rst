@@ -41,6 +41,12 @@ ground rail ties the body of both devices to ``VSS``. The cell is 17 µm by
 15 µm. Signoff reports 255 µm² of drawn area and 9.9 fF of wiring capacitance
 (run ``signoff run signoff/line_detector.toml``, 2026-12-19).
 
+``make layout`` also writes ``wta_element_strip``, three elements abutted at
+the pitch, each with its own ``a``, ``d`` and ``sink`` pins and one ``VSS``
+label. Signoff runs DRC and LVS on the strip as well as on the lone cell, so
+spacing across the cell edges and the joining of the ground rail by abutment
+are checked.
+
 Operating points
 ----------------
 

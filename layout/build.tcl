@@ -5,6 +5,7 @@ foreach folder {mag gds lef} {
 }
 source [file join $root layout rules.tcl]
 source [file join $root layout draw.tcl]
+source [file join $root layout strip.tcl]
 
 set leaves $::env(LEAVES)
 foreach leaf $leaves {
@@ -18,12 +19,22 @@ foreach leaf $leaves {
     # a stale .mag would be loaded and painted over
     file delete $leaf.mag
     if {[catch {
+        set draw::pins {}
         load $leaf -silent
         ${leaf}::draw
         select top cell
         save $leaf
         gds write [file join $build gds $leaf.gds]
         lef write [file join $build lef $leaf.lef]
+
+        set pins $draw::pins
+        file delete ${leaf}_strip.mag
+        load ${leaf}_strip -silent
+        strip::draw $leaf $pins 3 {VSS}
+        select top cell
+        save ${leaf}_strip
+        gds write [file join $build gds ${leaf}_strip.gds]
+        lef write [file join $build lef ${leaf}_strip.lef]
     } message]} {
         puts stderr "$leaf: $message"
         exit 1

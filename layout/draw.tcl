@@ -1,4 +1,6 @@
-namespace eval draw {}
+namespace eval draw {
+    variable pins {}
+}
 
 proc draw::um {value} {
     return [format %.3fum $value]
@@ -68,6 +70,8 @@ proc draw::mos {kind x0 y0 w l {metal {}}} {
 }
 
 proc draw::pin {name layer x1 y1 x2 y2 {use signal}} {
+    variable pins
+    lappend pins [list $name $layer $x1 $y1 $x2 $y2 $use]
     rect $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.2um 0 0 0 c $layer

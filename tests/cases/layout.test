@@ -14,10 +14,14 @@ proc label {args} {}
 proc select {args} {}
 proc port {args} {}
 proc property {args} {}
+proc getcell {args} {
+    lappend ::placed $::box
+}
 
 source [file join $root layout rules.tcl]
 source [file join $root layout draw.tcl]
 source [file join $root layout wta_element.tcl]
+source [file join $root layout strip.tcl]
 
 proc extent {{layers {}}} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
@@ -84,5 +88,19 @@ test mos-source-drain {source lies left of the gate and drain right of it} -body
     lassign [dict get $device drain] dx1 - dx2 -
     list [expr {$sx2 <= 1}] [expr {$dx1 >= 1.5}]
 } -result {1 1}
+
+test strip-columns {the strip places its copies at the pitch} -body {
+    set ::placed {}
+    set draw::pins {}
+    strip::draw wta_element {{a m1 1 1 2 2 signal} {VSS m2 0 0 17 1 ground}} 3 {VSS}
+    lmap place $::placed {lindex $place 0}
+} -result {0.000 17.000 34.000}
+
+test strip-pins {each column's pins are renamed, shared pins are labelled once} -body {
+    set ::placed {}
+    set draw::pins {}
+    strip::draw wta_element {{a m1 1 1 2 2 signal} {VSS m2 0 0 17 1 ground}} 3 {VSS}
+    lmap pin $draw::pins {list [lindex $pin 0] [lindex $pin 2]}
+} -result {{a_0 1.0} {VSS 0.0} {a_1 18.0} {a_2 35.0}}
 
 cleanupTests

@@ -27,4 +27,4 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 
 ## Status
 
-Only `wta_element` is drawn so far. It passes signoff's drc, lvs, pex and lef checks and its pitch row. Every other cell, the tile and the benches are listed in `signoff/pending`.
+Only `wta_element` is drawn so far. It and a strip of three abutted copies pass signoff's drc, lvs, pex and lef checks, and the cell meets its pitch row. Every other cell, the tile and the benches are listed in `signoff/pending`.
