@@ -37,7 +37,7 @@ proc draw::mcon {x1 y1 x2 y2} {
 }
 
 proc draw::via1 {x1 y1 x2 y2} {
-    set e $rules::via1_m1_end
+    set e $rules::via1_surround
     rect via1 $x1 $y1 $x2 $y2
     rect m1 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
     rect m2 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]

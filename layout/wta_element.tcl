@@ -62,5 +62,7 @@ proc wta_element::draw {{sizes {}}} {
     draw::pin a m1 [expr {$ax1 - 0.03}] [expr {$ay1 + 0.2}] [expr {$ax2 + 0.03}] $top
 
     draw::pin VSS m2 0 0 $pitch 1.0 ground
+
+    # magic's internal unit is 5 nm under the kit's scalegrid
     property FIXED_BBOX "0 0 [expr {int(round($pitch * 200))}] [expr {int(round($top * 200))}]"
 }
