@@ -11,29 +11,27 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a layer around a cut, grown by end along its long axis and by side across it
+proc draw::surround {layer x1 y1 x2 y2 end side} {
+    if {$x2 - $x1 >= $y2 - $y1} {
+        rect $layer [expr {$x1 - $end}] [expr {$y1 - $side}] [expr {$x2 + $end}] [expr {$y2 + $side}]
+    } else {
+        rect $layer [expr {$x1 - $side}] [expr {$y1 - $end}] [expr {$x2 + $side}] [expr {$y2 + $end}]
+    }
+}
+
 # a contact strip; li runs past the long ends because li.5 wants 0.08 on one axis
 proc draw::contact {ctype x1 y1 x2 y2 {metal 0}} {
-    set s $rules::li_surround
     rect $ctype $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        rect li [expr {$x1 - $s}] $y1 [expr {$x2 + $s}] $y2
-    } else {
-        rect li $x1 [expr {$y1 - $s}] $x2 [expr {$y2 + $s}]
-    }
+    surround li $x1 $y1 $x2 $y2 $rules::li_surround 0
     if {$metal} {
         mcon $x1 $y1 $x2 $y2
     }
 }
 
 proc draw::mcon {x1 y1 x2 y2} {
-    set a $rules::m1_surround
-    set e $rules::m1_surround_end
     rect mcon $x1 $y1 $x2 $y2
-    if {$x2 - $x1 >= $y2 - $y1} {
-        rect m1 [expr {$x1 - $e}] [expr {$y1 - $a}] [expr {$x2 + $e}] [expr {$y2 + $a}]
-    } else {
-        rect m1 [expr {$x1 - $a}] [expr {$y1 - $e}] [expr {$x2 + $a}] [expr {$y2 + $e}]
-    }
+    surround m1 $x1 $y1 $x2 $y2 $rules::m1_surround_end $rules::m1_surround
 }
 
 proc draw::via1 {x1 y1 x2 y2} {

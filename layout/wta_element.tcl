@@ -32,14 +32,14 @@ proc wta_element::draw {{sizes {}}} {
     set gate_y [expr {$yf - 0.6}]
     draw::rect poly $xf [expr {$gate_y - 0.08}] [expr {$xf + $mf_l}] $yf
     draw::contact pc [expr {$xfc - $c / 2}] $gate_y [expr {$xfc + $c / 2}] [expr {$gate_y + $c}]
-    lassign [dict get $ms drain] ax1 - ax2 -
+    lassign [dict get $ms drain] ax1 ay1 ax2 ay2
     draw::rect li $ax1 $gate_y [expr {$xfc + $c / 2}] [expr {$gate_y + $c}]
 
     # group net: a vertical strip the tiler taps onto its track
     set sink_x1 [expr {$xf + $mf_l + 1.5}]
     set sink_x2 [expr {$sink_x1 + 0.5}]
     set top [expr {$ys + $ms_w + 1.0}]
-    lassign [dict get $mf source] fx1 fy1 fx2 fy2
+    lassign [dict get $mf source] fx1
     draw::rect m1 $fx1 [expr {$yf + 0.5}] $sink_x1 [expr {$yf + $mf_w - 0.5}]
     draw::rect m1 1.9 1.24 $sink_x1 1.53
     draw::pin sink m1 $sink_x1 1.24 $sink_x2 [expr {$top - 0.5}]
@@ -58,7 +58,6 @@ proc wta_element::draw {{sizes {}}} {
     draw::pin d m1 $d_x1 0 $d_x2 [expr {$dl + $c + 0.06}]
 
     # a leaves at the top edge
-    lassign [dict get $ms drain] ax1 ay1 ax2 ay2
     draw::pin a m1 [expr {$ax1 - 0.03}] [expr {$ay1 + 0.2}] [expr {$ax2 + 0.03}] $top
 
     draw::pin VSS m2 0 0 $pitch 1.0 ground
