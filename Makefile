@@ -1,4 +1,4 @@
-LEAVES := wta_element
+LEAVES := wta_element input_mirror
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
 VENV := .venv

@@ -30,7 +30,11 @@ foreach leaf $leaves {
         set pins $draw::pins
         file delete ${leaf}_strip.mag
         load ${leaf}_strip -silent
-        strip::draw $leaf $pins 3 {VSS}
+        set shared {VSS}
+        if {[info exists ${leaf}::shared]} {
+            set shared [set ${leaf}::shared]
+        }
+        strip::draw $leaf $pins 3 $shared
         select top cell
         save ${leaf}_strip
         gds write [file join $build gds ${leaf}_strip.gds]

@@ -35,16 +35,21 @@ proc draw::mcon {x1 y1 x2 y2} {
 }
 
 proc draw::via1 {x1 y1 x2 y2} {
-    set e $rules::via1_surround
-    rect via1 $x1 $y1 $x2 $y2
-    rect m1 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
-    rect m2 [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    via via1 m1 m2 $x1 $y1 $x2 $y2 $rules::via1_surround
+}
+
+# a via with both of its metals grown by the same margin
+proc draw::via {cut lower upper x1 y1 x2 y2 margin} {
+    rect $cut $x1 $y1 $x2 $y2
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    }
 }
 
 # one MOS finger with the channel at x0..x0+l, y0..y0+w; source column left, drain column right
 proc draw::mos {kind x0 y0 w l {metal {}}} {
     switch -- $kind {
-        nfet {set diff ndiff; set ctype ndc}
+        nfet - nfetlvt {set diff ndiff; set ctype ndc}
         pfet {set diff pdiff; set ctype pdc}
         default {error "draw::mos: unknown device kind \"$kind\""}
     }
@@ -59,6 +64,9 @@ proc draw::mos {kind x0 y0 w l {metal {}}} {
 
     rect $diff [expr {$x0 - $g - $c - $s}] $y0 [expr {$x1 + $g + $c + $s}] $y1
     rect poly $x0 [expr {$y0 - $rules::gate_extension}] $x1 [expr {$y1 + $rules::gate_extension}]
+    if {$kind eq "nfetlvt"} {
+        rect nfetlvt $x0 $y0 $x1 $y1
+    }
 
     set source [list [expr {$x0 - $g - $c}] [expr {$y0 + $s}] [expr {$x0 - $g}] [expr {$y1 - $s}]]
     set drain [list [expr {$x1 + $g}] [expr {$y0 + $s}] [expr {$x1 + $g + $c}] [expr {$y1 - $s}]]

@@ -10,6 +10,7 @@ namespace eval rules {
     variable via1_surround 0.085
 
     # device geometry
+    variable diff_spacing 0.27
     variable gate_to_contact 0.06
     variable gate_extension 0.13
 }

@@ -1,5 +1,6 @@
 namespace eval wta_element {
     variable sizes {ms_w 12 ms_l 8 mf_w 2 mf_l 0.5}
+    variable shared {VSS}
 }
 
 proc wta_element::draw {{sizes {}}} {
