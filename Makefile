@@ -7,7 +7,7 @@ CONFIG := signoff/line_detector.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout schematics extracted hand mismatch wta_op review test signoff clean
+.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -42,12 +42,18 @@ mismatch: $(PYTHON)
 wta_op: $(PYTHON) extracted
 	$(PYTHON) -m analysis.wta_op
 
+mirror_study: $(PYTHON)
+	$(PYTHON) -m analysis.mirror_study
+
+mirror_loop: $(PYTHON) extracted
+	$(PYTHON) -m analysis.mirror --netlist build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv
+
 review:
 	mkdir -p build/review
 	sed 's|$$PDK_ROOT|$(PDK_ROOT)|' analysis/review/output_load_fall.sp > build/review/output_load_fall.sp
 	cd build/review && ngspice -b output_load_fall.sp | grep ' = '
 
-test: $(PYTHON)
+test: $(PYTHON) extracted
 	PYTHON=$(PYTHON) tests/run
 
 signoff: all

@@ -81,7 +81,7 @@ class Candidate:
 
 def pfet_stack(prefix, drain, gate, stack, w, l):
     lines = []
-    nodes = ["VDD"] + [f"{prefix}s{index}" for index in range(1, stack)] + [drain]
+    nodes = ["VDD"] + [f"{prefix.lower()}{index}" for index in range(1, stack)] + [drain]
     for index in range(stack):
         lines.append(f"X{prefix}{index} {nodes[index + 1]} {gate} {nodes[index]} VDD "
                      f"sky130_fd_pr__pfet_01v8 w={w:g} l={l:g}")
@@ -103,7 +103,7 @@ def subckt(candidate, name="input_mirror"):
         lines.append(f"XF VDD x g VSS sky130_fd_pr__{model} w={w:g} l={l:g}")
         lines.append(f"XB g vbn VSS VSS sky130_fd_pr__nfet_01v8 w={candidate.bias[0]:g} l={candidate.bias[1]:g}")
         if candidate.cap_ff > 0:
-            lines.append(f"CX x VSS {candidate.cap_ff:g}f")
+            lines.append(f"CX x VDD {candidate.cap_ff:g}f")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -318,6 +318,12 @@ def read_columns(path, count):
     lines = path.read_text().splitlines()
     if not lines:
         raise SimulationError(f"{path} is empty")
+    try:
+        [float(field) for field in lines[0].split()]
+    except ValueError:
+        pass
+    else:
+        raise SimulationError(f"{path} has no header line")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -338,14 +344,20 @@ def read_columns(path, count):
 # loop figures
 
 def phase_margin(frequencies, gains):
-    # the phase is unwrapped from the lowest frequency, where a negative feedback loop's T is real and positive
+    # the phase is unwrapped from the lowest frequency, where a negative feedback loop's T is real and positive;
+    # every unity crossing is taken, because a resonance can cross again past -180 degrees
     if len(frequencies) != len(gains) or len(gains) < 2:
         raise ValueError("loop gain needs two or more points of matching length")
+    if not all(math.isfinite(value) for value in frequencies) or \
+            not all(cmath.isfinite(gain) and gain != 0 for gain in gains):
+        raise ValueError("loop gain holds a non-finite or zero point")
     if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
         raise ValueError("frequencies must rise")
     magnitudes = [abs(gain) for gain in gains]
     if magnitudes[0] <= 1:
         raise ValueError(f"loop gain is {magnitudes[0]:.3g} at the lowest frequency, not above 1")
+    if magnitudes[-1] >= 1:
+        raise ValueError("loop gain is not below 1 at the highest frequency")
     if gains[0].real <= 0:
         raise ValueError("loop gain is not positive at the lowest frequency, so the loop is not negative feedback")
     phases = [cmath.phase(gains[0])]
@@ -353,17 +365,19 @@ def phase_margin(frequencies, gains):
         step = cmath.phase(gain) - phases[-1]
         step -= 2 * math.pi * round(step / (2 * math.pi))
         phases.append(phases[-1] + step)
+    crossings = []
     for index in range(1, len(gains)):
-        if magnitudes[index] <= 1:
+        if (magnitudes[index - 1] - 1) * (magnitudes[index] - 1) <= 0 and magnitudes[index - 1] != 1:
             low, high = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
             part = low / (low - high)
             log_f = math.log(frequencies[index - 1]) + part * (math.log(frequencies[index]) - math.log(frequencies[index - 1]))
             phase = phases[index - 1] + part * (phases[index] - phases[index - 1])
-            return math.exp(log_f), 180.0 + math.degrees(phase)
-    raise ValueError("loop gain never falls to 1 in the swept range")
+            crossings.append((180.0 + math.degrees(phase), math.exp(log_f)))
+    margin, unity = min(crossings)
+    return unity, margin
 
 
-def overshoot(times, values, start):
+def overshoot(times, values, start, tail=0.1):
     """Peak overshoot of a step response in percent of the step, and the 2 % settling time after start."""
     before = [value for time, value in zip(times, values) if time <= start]
     after = [(time, value) for time, value in zip(times, values) if time > start]
@@ -373,6 +387,10 @@ def overshoot(times, values, start):
     step = final - initial
     if step == 0:
         raise ValueError("the response does not move")
+    end = after[-1][0]
+    last = [value for time, value in after if time >= end - tail * (end - start)]
+    if max(abs(value - final) for value in last) > 0.005 * abs(step):
+        raise ValueError("the response is still moving at the end of the window")
     peak = max((value - initial) / step for _, value in after)
     settled = start
     for time, value in after:
@@ -400,13 +418,16 @@ def edges(times, values, up, down, settled=0.05):
     if not times or times[0] > up or times[-1] <= down:
         raise ValueError("the waveform does not cover both steps")
     before = [value for time, value in zip(times, values) if time <= up][-1]
-    high = [value for time, value in zip(times, values) if time <= down][-1]
+    held = [value for time, value in zip(times, values) if down - 0.1 * (down - up) <= time <= down]
+    high = held[-1]
     after = values[-1]
     step = high - before
     if step <= 0:
         raise ValueError("the output does not rise")
     if abs(after - before) > settled * step:
         raise ValueError("the output has not returned to its starting level by the end")
+    if max(held) - min(held) > 0.02 * step:
+        raise ValueError("the output has not settled high by the step down")
     rise = crossing(times, values, up, before + RISE_FRACTION * step)
     fall = crossing(times, values, down, after + FALL_FRACTION * step)
     if rise is None or rise > down - up:
@@ -467,11 +488,11 @@ def loop_table(cell_text, corner_names, currents=LOOP_CURRENTS, tag="cell", jobs
 
 def write_loop_csv(rows, path=LOOP_CSV, source=""):
     lines = [BANNER + (f" from {source}" if source else ""),
-             "corner,current_a,phase_margin_deg,unity_hz,dc_gain,overshoot_pct,settle_us,x_v,pd_v"]
+             "corner,current_a,phase_margin_deg,unity_hz,dc_gain,overshoot_pct,settle_us,x_v,pd_v,supply_ua"]
     for row in rows:
         lines.append(f"{row['corner']},{row['current']:.0e},{row['phase_margin_deg']:.1f},{row['unity_hz']:.4g},"
                      f"{row['dc_gain']:.4g},{row['overshoot_pct']:.1f},{1e6 * row['settle_s']:.3g},"
-                     f"{row['x_v']:.3f},{row['pd_v']:.3f}")
+                     f"{row['x_v']:.3f},{row['pd_v']:.3f},{1e6 * row['supply_a']:.4f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -484,6 +505,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.netlist.is_file():
         sys.exit(f"mirror: {args.netlist} is missing")
+    args.netlist = args.netlist.resolve()
     text = args.netlist.read_text()
     names = args.corners or list(corners())
     rows = loop_table(text, names, tag=args.netlist.stem, jobs=args.jobs)

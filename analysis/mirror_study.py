@@ -23,28 +23,24 @@ LOOP_CORNERS = ("tt", "ss_cold", "ff_hot")
 P = "plain"
 F = "follower"
 NATIVE = ("nfet_03v3_nvt", 1.0, 0.5)
-LVT = ("nfet_01v8_lvt", 1.0, 0.5)
+LVT_WIDE = ("nfet_01v8_lvt", 4.0, 0.5)
 CANDIDATES = (
-    mirror.Candidate("p4x18", P, 4, 18),
     mirror.Candidate("p10x10", P, 10, 10),
+    mirror.Candidate("p4x18", P, 4, 18),
     mirror.Candidate("p2s1x20", P, 1, 20, 2),
     mirror.Candidate("p4s042x10", P, 0.42, 10, 4),
     mirror.Candidate("p6s042x10", P, 0.42, 10, 6),
     mirror.Candidate("f4x18c250n", F, 4, 18, 1, 250, NATIVE),
     mirror.Candidate("f2x18c150n", F, 2, 18, 1, 150, NATIVE),
-    mirror.Candidate("f4s042x10c30n", F, 0.42, 10, 4, 30, NATIVE),
-    mirror.Candidate("f4s042x10c0", F, 0.42, 10, 4, 0, LVT),
-    mirror.Candidate("f4s042x10c30", F, 0.42, 10, 4, 30, LVT),
-    mirror.Candidate("f4s042x10c60", F, 0.42, 10, 4, 60, LVT),
-    mirror.Candidate("f4s042x10c80", F, 0.42, 10, 4, 80, LVT),
-    mirror.Candidate("f6s042x10c60", F, 0.42, 10, 6, 60, LVT),
-    mirror.Candidate("f6s042x10c80", F, 0.42, 10, 6, 80, LVT),
-    mirror.Candidate("f6s042x10c100", F, 0.42, 10, 6, 100, LVT),
-    mirror.Candidate("f6s042x10c80b", F, 0.42, 10, 6, 80, LVT, (0.42, 2.0)),
-    mirror.Candidate("f6s042x10c80w2", F, 0.42, 10, 6, 80, ("nfet_01v8_lvt", 2.0, 0.5)),
-    mirror.Candidate("f6s042x10c80w4", F, 0.42, 10, 6, 80, ("nfet_01v8_lvt", 4.0, 0.5)),
-    mirror.Candidate("f6s042x10c60w4", F, 0.42, 10, 6, 60, ("nfet_01v8_lvt", 4.0, 0.5)),
+    mirror.Candidate("f4x18c250", F, 4, 18, 1, 250, LVT_WIDE),
+    mirror.Candidate("f4s042x10c60", F, 0.42, 10, 4, 60, LVT_WIDE),
+    mirror.Candidate("f6s042x10c0", F, 0.42, 10, 6, 0, LVT_WIDE),
+    mirror.Candidate("f6s042x10c60", F, 0.42, 10, 6, 60, LVT_WIDE),
+    mirror.Candidate("f6s042x10c80", F, 0.42, 10, 6, 80, LVT_WIDE),
+    mirror.Candidate("f6s042x10c100", F, 0.42, 10, 6, 100, LVT_WIDE),
 )
+
+CHOSEN = "f6s042x10c80"
 
 
 def mismatch_deck(seed, candidates, current=MATCH_A):
@@ -177,6 +173,8 @@ def format_value(value):
     if value is None:
         return ""
     if isinstance(value, float):
+        if math.isnan(value):
+            raise ValueError("the table would hold nan")
         return "unsettled" if math.isinf(value) else f"{value:.4g}"
     return str(value)
 

@@ -47,10 +47,19 @@ step of the order of work in which it will be, and the item stands in
      - high
      - A plain diode-connected input mirror large enough for row 3 settles
        too slowly for row 4.
-     - The input mirror's form is chosen by a sizing study of plain and
-       follower-driven mirrors that reports rows 3 and 4 together, with a
-       loop-stability run. The mirror allowance left by M_S is 2.37 %.
-     - Open: the input-mirror issue (step 1).
+     - ``input_mirror`` is a follower-driven mirror: two stacks of six
+       0.42/10 µm ``pfet_01v8`` (pair sigma 1.35 % from the measured
+       coefficient, 1.67 % per pixel with M_S), an ``nfet_01v8_lvt``
+       follower of 4/0.5 µm biased from ``vbn``, and 80 fF on the input
+       node. The sizing study gives it a rise of 24 µs and a fall of 40 µs at
+       a 1 nA winner, against 57 µs to 101 µs for plain mirrors that match as
+       well.
+     - Done: ``make mirror_study`` (sizing table) and ``make mirror_loop`` on
+       the extracted cell, whose least phase margin is 57.0° (ss, -40 °C,
+       100 nA) from 0.1 nA to 100 nA at all five corners, runs of
+       2026-12-19 (see Input mirror). ``test_mirror.py`` checks the
+       loop-gain method against a closed form. Open: row 4 itself, with the
+       ``settle`` bench on the tile (step 4).
    * - DR4
      - high
      - 12 µm photo regions at the 17 µm pitch leave 5.0 µm between deep
@@ -74,8 +83,13 @@ step of the order of work in which it will be, and the item stands in
      - The kit gives a pfet in weak inversion about 0.41 x 2qI of white
        noise, so a 30 % check against sqrt(4qI) fails a correct circuit.
      - The hand value takes the coefficient from a single-device ``.noise``
-       run at the drawn size and states the ratio to 2qI.
-     - Open: the input-mirror issue (step 1).
+       run at the drawn size and states the ratio to 2qI. One stack of the
+       drawn mirror gives 0.391 x 2qI against 0.430 from 4kT γ gm, and the
+       mirror reads 16.0 fA/√Hz at tt, 0.632 times sqrt(4qI).
+     - Done: ``analysis/noise.py`` and ``test_mirror_noise.py`` in
+       ``make test`` (both comparisons within 30 %), and the ``noise`` bench
+       of row 5 on the extracted cell, 15.5 fA/√Hz to 46.2 fA/√Hz over the
+       five corners against 60 in the signoff run of 2026-12-19.
    * - DR7
      - medium
      - A limit of 0.0156 lies below equation 4's exact 0.015625, and 256

@@ -5,5 +5,7 @@ azurine-spot reference manual
    :maxdepth: 1
 
    wta_element
+   input_mirror
+   supply
    mismatch
    design_review

@@ -123,18 +123,19 @@ proc input_mirror::draw {{sizes {}}} {
     draw::via via2 m2 m3 [expr {$sx - 0.14}] [expr {$sy - 0.14}] [expr {$sx + 0.14}] [expr {$sy + 0.14}] 0.1
     draw::via via3 m3 m4 [expr {$sx - 0.16}] [expr {$sy - 0.16}] [expr {$sx + 0.16}] [expr {$sy + 0.16}] 0.1
 
-    # MIM capacitor over the pfet rows, bottom plate on VSS
+    # MIM capacitor over the pfet rows; the bottom plate is returned to VDD, because x follows VDD and
+    # a plate on VSS would draw the ripple current through the mirror
     set cap_x 3.6
     set cap_y 2.4
     set cap_x2 [expr {$cap_x + $cap_side}]
     set cap_y2 [expr {$cap_y + $cap_side}]
-    draw::rect m3 [expr {$cap_x - 0.14}] [expr {$cap_y - 0.14}] [expr {$cap_x2 + 0.14}] 11.5
+    draw::rect m3 [expr {$cap_x - 0.14}] 0.1 [expr {$cap_x2 + 0.14}] [expr {$cap_y2 + 0.14}]
     draw::rect mimcap $cap_x $cap_y $cap_x2 $cap_y2
     draw::rect mimcc [expr {$cap_x + 0.4}] [expr {$cap_y + 0.4}] [expr {$cap_x2 - 0.4}] [expr {$cap_y2 - 0.4}]
     draw::rect m4 [expr {$cap_x + 0.3}] [expr {$cap_y + 0.3}] [expr {$cap_x2 - 0.3}] [expr {$cap_y2 - 0.3}]
     draw::rect m4 [expr {$cap_x2 - 0.8}] [expr {$cap_y2 - 0.3}] [expr {$cap_x2 - 0.3}] [expr {$sy + 0.26}]
     draw::rect m4 [expr {$cap_x2 - 0.8}] [expr {$sy - 0.26}] [expr {$sx + 0.26}] [expr {$sy + 0.26}]
-    draw::via via2 m2 m3 [expr {$cap_x + 0.4}] 10.96 [expr {$cap_x2 - 0.4}] 11.24 0.06
+    draw::via via2 m2 m3 [expr {$cap_x + 0.4}] 0.36 [expr {$cap_x2 - 0.4}] 0.64 0.06
 
     # VDD to the follower drain over metal2
     lassign [dict get $follower drain] dx1 - dx2 -

@@ -21,6 +21,7 @@ proc getcell {args} {
 source [file join $root layout rules.tcl]
 source [file join $root layout draw.tcl]
 source [file join $root layout wta_element.tcl]
+source [file join $root layout input_mirror.tcl]
 source [file join $root layout strip.tcl]
 
 proc extent {{layers {}}} {
@@ -102,5 +103,42 @@ test strip-pins {each column's pins are renamed, shared pins are labelled once} 
     strip::draw wta_element {{a m1 1 1 2 2 signal} {VSS m2 0 0 17 1 ground}} 3 {VSS}
     lmap pin $draw::pins {list [lindex $pin 0] [lindex $pin 2]}
 } -result {{a_0 1.0} {VSS 0.0} {a_1 18.0} {a_2 35.0}}
+
+proc mirror_drawn {changes} {
+    set ::shapes {}
+    input_mirror::draw [dict merge $input_mirror::sizes $changes]
+}
+
+test mirror-fits-pitch {every shape of the default input mirror lies within the pitch} -body {
+    mirror_drawn {}
+    lassign [extent] x1 - x2 -
+    expr {$x1 >= 0 && $x2 <= $rules::pitch}
+} -result 1
+
+test mirror-rows {twelve pfet rows of the table's width and length are drawn} -body {
+    mirror_drawn {}
+    set rows 0
+    foreach shape $::shapes {
+        lassign $shape layer a b c d
+        if {$layer eq "pdiff" && abs($d - $b - 0.42) < 1e-6} {
+            incr rows
+        }
+    }
+    set rows
+} -result 12
+
+test mirror-longest {the longest pfet that clears the well tap is drawn} -body {
+    mirror_drawn {mirror_l 10.36}
+    lassign [extent pdiff] - - x2 -
+    expr {$x2 < 13.95 - $rules::diff_spacing + 1e-6}
+} -result 1
+
+test mirror-too-long {a pfet 0.05 um longer is refused} -body {
+    mirror_drawn {mirror_l 10.41}
+} -returnCodes error -match glob -result {*do not fit the pitch*}
+
+test mirror-odd-stack {an odd stack is refused, because both stacks must end on the right} -body {
+    mirror_drawn {stack 5}
+} -returnCodes error -match glob -result {*even number*}
 
 cleanupTests

@@ -1,0 +1,284 @@
+Input mirror
+============
+
+``input_mirror`` turns the photocurrent that the photodiode sinks from ``pd``
+into an equal current sourced into the WTA node ``a``. An ``nfet_01v8``
+cascode with its gate on ``vcasc`` holds ``pd`` at a fixed bias, so the
+photodiode capacitance stays off the mirror's input node ``x``. The mirror is
+a pair of ``pfet_01v8`` stacks with a common gate ``g``. The gate is not tied
+to ``x``. An ``nfet_01v8_lvt`` source follower drives it from ``x``, biased
+by a sink from ``vbn``, so the charge that moves the gate comes from the
+follower's bias and not from the photocurrent. This is the active feedback of
+the HSSX (*Hartmann-Shack sensor ASICs for real-time adaptive optics in
+biomedical physics*, section II.B). The loop through the input stack, ``x``
+and the follower is compensated by an 80 fF MIM capacitor on ``x``.
+
+The follower's gate-source voltage also sets the input stack's drain-source
+voltage, which is the difference of the stack's and the follower's
+gate-source voltages. An ``nfet_01v8_lvt`` of 4/0.5 µm leaves at least 0.19 V
+across the stack at every corner and input current. A native
+``nfet_03v3_nvt`` follower, tried first, has a negative gate-source voltage,
+which lowers ``x`` and leaves the cascode less than 0.2 V at some corner,
+where the lvt follower leaves it 0.80 V (``cascode_vds_min_v`` in the study
+table).
+
+Ports
+-----
+
+.. csv-table::
+   :header-rows: 1
+
+   "Port", "Layer", "Place", "Connection"
+   "``pd``", "metal1", "top edge, x = 11.74 µm to 11.97 µm", "cascode source, to the photodiode cathode"
+   "``a``", "metal1", "bottom edge, x = 9.63 µm to 9.86 µm", "mirrored current, onto ``a`` of ``wta_element`` below"
+   "``vcasc``", "metal2", "rail, y = 17.3 µm to 17.7 µm", "cascode gate"
+   "``vbn``", "metal2", "rail, y = 16.55 µm to 16.95 µm", "gate of the follower's sink"
+   "``VDD``", "metal2", "rail, y = 0 µm to 1.0 µm", "pfet sources, n-well, follower drain, capacitor bottom plate"
+   "``VSS``", "metal2", "rail, y = 10.6 µm to 11.6 µm", "substrate tap, sink source"
+
+The four rails run across the full width and are joined by abutment. ``a``
+lies directly above the ``a`` pin of ``wta_element``, so the two cells connect
+where they abut.
+
+Devices
+-------
+
+The sizes are held in one table in ``layout/input_mirror.tcl``. The schematic
+``cells/input_mirror.spice`` repeats them, and LVS holds the two together.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Device", "Kind", "W/L (µm)", "Terminals", "Sized by"
+   "cascode ``XC``", "nfet_01v8", "1/1", "d=x g=vcasc s=pd", "``pd`` between 0.2 V and 0.5 V"
+   "input stack ``XMI0`` to ``XMI5``", "pfet_01v8", "six 0.42/10 in series", "VDD to ``x``, gate ``g``", "matching (row 3) against gate charge (row 4)"
+   "output stack ``XMO0`` to ``XMO5``", "pfet_01v8", "six 0.42/10 in series", "VDD to ``a``, gate ``g``", "the same as the input stack"
+   "follower ``XF``", "nfet_01v8_lvt", "4/0.5", "d=VDD g=x s=g", "headroom of the input stack"
+   "follower sink ``XB``", "nfet_01v8", "0.42/3", "d=g g=vbn s=VSS", "follower bias, 0.16 µA to 0.21 µA"
+   "compensation ``XCX``", "cap_mim_m3_1", "6.2 x 6.2", "top plate ``x``, bottom plate VDD", "phase margin at 100 nA"
+
+Each stack is drawn as six horizontal rows joined end to end in li, so that
+its 60 µm of channel fits the pitch. The twelve rows share one poly sheet,
+which is the gate ``g``. The output stack takes the six lower rows, so ``a``
+leaves at the bottom edge, and the input stack the six upper rows. The MIM
+capacitor lies over the rows. Its bottom plate is returned to ``VDD`` and not
+to ``VSS``, because ``x`` follows the supply through the stack and the
+follower, and a plate on ``VSS`` draws the supply ripple through the mirror
+(see Supply rejection). The cell is 17 µm by 18 µm. Signoff reports 306 µm²
+of drawn area and 40.0 fF of wiring capacitance (``signoff run
+signoff/line_detector.toml``, 2026-12-19). ``input_mirror_strip`` holds three
+abutted copies with their own ``a`` and ``pd`` and one label for each rail,
+and signoff's DRC and LVS pass on it as on the lone cell.
+
+Sizing study
+------------
+
+``make mirror_study`` (``analysis/mirror_study.py``) compares plain
+diode-connected mirrors and follower-driven mirrors of several sizes at
+schematic level with the kit's models, and writes the table
+``analysis/mirror_sizing.csv``. For every candidate it reports the row 3
+matching yield and the row 4 settling together.
+
+Matching is computed from the measured Pelgrom coefficient of ``pfet_01v8``
+(8.25 mV µm, see Threshold mismatch) and the gm/ID of the input stack at
+10 nA, taken from the gate voltage at 10 nA ± 1 %. A 40-seed ``tt_mm`` run
+of the same candidates at 10 nA gives a second value. Its sampling error is
+about 11 %, so the two differ by that much. The per-pixel sigma adds M_S
+(0.99 %) in quadrature, and the yield follows from the row 3 margin of
+14.48 % (the step of ln 1.2 less 0.75 % for a 0.3 mV group-net drop and 3 %
+for the WTA's own resolution) over the range of 20 pixels, as in
+``make hand``. The table takes the larger of the two sigmas. The target is
+99 % per sample.
+
+Settling is the row 4 winner's step. The photocurrent steps from 0.1 nA to
+1 nA and back after 400 µs, with ``a`` held at 1.0 V, a ps2dn photodiode of
+10.7 µm by 20 µm (an estimate until ``photodiode`` is drawn) on ``pd``, ``vbn``
+from a 2/1 diode at 1.5 µA, and ``vcasc`` from a replica cascode that puts
+``pd`` at 0.35 V at 10 nA. Rise is the time to 90 % of the step, and fall the
+time back to 0.2 nA, both the worst of the five corners. Node ``a`` adds its
+own slew of about 20 µs in the detector, which this bench does not include.
+The phase margin of follower candidates is the least at 100 nA over tt,
+ss, -40 °C and ff, 125 °C, and the supply is that of the cell at 12 nA and
+tt, with the mirrored current included.
+
+The rows below are those of the run of 2026-12-19. "p" is a plain mirror,
+"f" a follower-driven one, "n" a native follower, and "c" the capacitor on
+``x``.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Candidate", "pfet W/L (µm)", "Pair sigma, hand / MC", "Pixel sigma", "Run pass (38 of 40)", "Rise", "Fall", "Margin at 100 nA", "Supply"
+   "p10x10", "10/10", "1.43 % / 1.54 %", "1.83 %", "1.000", "82 µs", "101 µs", "--", "0.02 µA"
+   "p4x18", "4/18", "1.67 % / 1.52 %", "1.94 %", "1.000", "77 µs", "95 µs", "--", "0.02 µA"
+   "p2s1x20", "two 1/20", "1.67 % / 1.47 %", "1.94 %", "1.000", "70 µs", "90 µs", "--", "0.02 µA"
+   "p4s042x10", "four 0.42/10", "1.93 % / 2.48 %", "2.67 %", "0.965", "37 µs", "50 µs", "--", "0.02 µA"
+   "p6s042x10", "six 0.42/10", "1.35 % / 1.10 %", "1.67 %", "1.000", "57 µs", "74 µs", "--", "0.02 µA"
+   "f4x18c250n", "4/18, 250 fF", "1.67 % / 1.40 %", "1.94 %", "1.000", "67 µs", "87 µs", "38.2°", "0.20 µA"
+   "f2x18c150n", "2/18, 150 fF", "2.30 % / 2.07 %", "2.51 %", "0.997", "44 µs", "61 µs", "46.7°", "0.20 µA"
+   "f4x18c250", "4/18, 250 fF", "1.67 % / 1.62 %", "1.94 %", "1.000", "67 µs", "87 µs", "38.4°", "0.20 µA"
+   "f4s042x10c60", "four 0.42/10, 60 fF", "1.93 % / 1.78 %", "2.17 %", "1.000", "20 µs", "32 µs", "57.1°", "0.20 µA"
+   "f6s042x10c0", "six 0.42/10, none", "1.35 % / 1.54 %", "1.83 %", "1.000", "unsettled", "unsettled", "-52.6°", "0.19 µA"
+   "f6s042x10c60", "six 0.42/10, 60 fF", "1.35 % / 1.69 %", "1.95 %", "1.000", "19 µs", "32 µs", "46.5°", "0.19 µA"
+   "**f6s042x10c80**", "six 0.42/10, 80 fF", "1.35 % / 1.28 %", "1.67 %", "1.000", "24 µs", "40 µs", "54.8°", "0.19 µA"
+   "f6s042x10c100", "six 0.42/10, 100 fF", "1.35 % / 1.15 %", "1.67 %", "1.000", "30 µs", "48 µs", "60.6°", "0.19 µA"
+
+Long, wide devices match well, but their gate charge comes from the
+photocurrent in a plain mirror, which then takes 70 µs to 100 µs to settle.
+Narrow stacked devices run in moderate to strong inversion at these currents,
+where gm/ID is about 8 /V to 10 /V instead of 17 /V, so the same threshold
+mismatch gives less current mismatch from a smaller area. The kit models
+threshold mismatch only, so this advantage is the model's, and silicon adds
+a current-factor term that these narrow devices would show first. The
+follower moves the gate charge with its own bias and removes the gate
+capacitance from the settling of small currents. Its loop then needs a
+capacitor on ``x`` for its margin at 100 nA, and that capacitor sets the
+settling at 1 nA, since ``x`` must move with the gate.
+
+The chosen size is **f6s042x10c80**: the follower-driven mirror with six
+0.42/10 µm ``pfet_01v8`` in series on each side and 80 fF on ``x``. It has
+the pixel sigma of the largest plain mirror with a third of its settling
+time, keeps a margin of 54.8° at 100 nA, and costs about 0.2 µA of supply per
+pixel. The drawn cell uses a 6.2 µm by 6.2 µm MIM capacitor, which the kit
+models as 80.6 fF at the typical corner (2 fF/µm² over the drawn side plus
+0.15 µm).
+
+Loop stability
+--------------
+
+``make mirror_loop`` (``analysis/mirror.py``) measures the loop gain of the
+extracted cell with Middlebrook's double injection. The loop is opened at the
+follower's gate by a voltage source and a current source in two AC runs, and
+the loop gain is formed from both, so the result does not depend on the
+impedances on either side of the break. The phase margin is taken at every
+unity crossing and the least is reported. A step of 10 % of the input current
+gives the overshoot and the time to settle within 2 %. The bench conditions
+are those of the sizing study, and the table ``analysis/mirror_loop.csv``
+holds the run of 2026-12-19.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "Input", "Phase margin", "Unity gain", "Overshoot", "Settling (2 %)"
+   "tt", "0.1 nA", "78.4°", "2.6 kHz", "0.0 %", "193 µs"
+   "tt", "1 nA", "69.9°", "21 kHz", "0.4 %", "17.9 µs"
+   "tt", "10 nA", "64.7°", "119 kHz", "3.2 %", "4.4 µs"
+   "tt", "100 nA", "58.1°", "405 kHz", "10.1 %", "1.5 µs"
+   "ss, -40 °C", "0.1 nA", "74.1°", "3.1 kHz", "0.0 %", "148 µs"
+   "ss, -40 °C", "1 nA", "66.4°", "25 kHz", "1.8 %", "14.1 µs"
+   "ss, -40 °C", "10 nA", "63.3°", "125 kHz", "4.4 %", "4.4 µs"
+   "ss, -40 °C", "100 nA", "57.0°", "431 kHz", "11.5 %", "1.4 µs"
+   "ss, 125 °C", "0.1 nA", "69.3°", "47 kHz", "4.3 %", "11.2 µs"
+   "ss, 125 °C", "1 nA", "68.7°", "56 kHz", "0.7 %", "6.7 µs"
+   "ss, 125 °C", "10 nA", "65.6°", "117 kHz", "2.6 %", "4.4 µs"
+   "ss, 125 °C", "100 nA", "58.2°", "331 kHz", "9.7 %", "1.9 µs"
+   "ff, -40 °C", "0.1 nA", "76.1°", "3.0 kHz", "0.0 %", "151 µs"
+   "ff, -40 °C", "1 nA", "67.2°", "27 kHz", "1.5 %", "12.7 µs"
+   "ff, -40 °C", "10 nA", "63.6°", "147 kHz", "4.1 %", "3.7 µs"
+   "ff, -40 °C", "100 nA", "58.7°", "497 kHz", "9.3 %", "1.2 µs"
+   "ff, 125 °C", "0.1 nA", "69.7°", "48 kHz", "3.2 %", "11.2 µs"
+   "ff, 125 °C", "1 nA", "69.0°", "57 kHz", "0.6 %", "6.4 µs"
+   "ff, 125 °C", "10 nA", "66.0°", "125 kHz", "2.4 %", "3.9 µs"
+   "ff, 125 °C", "100 nA", "59.0°", "373 kHz", "9.1 %", "1.6 µs"
+
+The least margin is 57.0° at ss, -40 °C and 100 nA, against the 45° required
+from 0.1 nA to 100 nA. The overshoot agrees with a second-order loop of that
+margin (the test ``test_mirror.py`` holds the two within 5° at tt).
+``make mirror_loop`` exits non-zero below 45°. At 125 °C the photodiode
+estimate's dark current, about 3 nA, adds to the input, so the 0.1 nA points
+there behave like 3 nA.
+
+Noise
+-----
+
+The ``noise`` bench (``benches/noise.sp``) runs ``.noise`` on the extracted
+cell at 1 nA with ``a`` held at 1.0 V and its current sensed by a noiseless
+CCVS, and prints the input-referred current noise at 1 kHz as ``mirror_fa``.
+This is specification row 5. In the signoff run of 2026-12-19 it reads:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "``mirror_fa`` (fA/√Hz)", "Limit"
+   "tt", "16.0", "60"
+   "ss, -40 °C", "15.5", "60"
+   "ss, 125 °C", "46.2", "60"
+   "ff, -40 °C", "15.5", "60"
+   "ff, 125 °C", "46.2", "60"
+
+At 125 °C the photodiode estimate leaks about 3.2 nA at ``pd``, so the
+mirror carries 4.2 nA and the diode's own shot noise (32 fA/√Hz) dominates.
+The row then depends on the drawn photodiode and must be run again when
+``photodiode`` exists.
+
+The cross-check of review finding DR6 is ``analysis/noise.py``, run by
+``make test`` through ``test_mirror_noise.py``. One stack of six 0.42/10 µm
+devices at 1 nA, alone and diode-connected, gives 11.2 fA/√Hz of white drain
+noise at tt, which is 0.391 times 2qI. The hand value 4kT γ gm, with gm/ID of
+14.5 /V from the operating point and γ = 0.574 from the inversion level that
+gm/ID gives, is 0.430 times 2qI, 1.10 times the simulated value. Two such
+stacks predict 15.8 fA/√Hz for the mirror, and ``.noise`` of the whole mirror
+gives 16.0 fA/√Hz (ratio 1.01). That is 0.632 times sqrt(4qI) = 25.3 fA/√Hz.
+Both comparisons are held within 30 % by the test. Note that the kit's
+``tnoimod = 1`` puts the white noise a factor of about n below the
+source-referred long-channel form 4kT γ n gm, which would be 63 % high, so the
+agreement supports the gate-referred form used here and not long-channel
+theory in general.
+
+Supply rejection
+----------------
+
+The ``psrr`` bench (``benches/psrr.sp``) puts 1 V of AC on the supply that
+feeds the cell and its bench bias, mirrors 1 nA into ``a`` held at 1.0 V, and
+prints ``mirror_db`` = 20 log10(1 nA / |output current at 1 kHz per volt|).
+The stretch row asks for 40 dB. It is **not met**. The signoff run of
+2026-12-19 reads 17.4 dB (ss, 125 °C) to 19.8 dB (ff, -40 °C).
+
+Three versions were measured at tt:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Version", "Output current per volt at 1 kHz", "``mirror_db``"
+   "capacitor on ``VSS`` (first draw, extracted)", "620 pA", "4.2 dB"
+   "capacitor on ``VDD`` (drawn cell, extracted)", "113 pA", "19.0 dB"
+   "capacitor on ``VDD``, follower body on its source (extracted netlist edited)", "31 pA", "30.1 dB"
+
+Any current that the ripple drives into ``x`` from outside the input stack is
+supplied by the loop through the input stack and copied to ``a``. ``x`` moves
+by 1.13 V per volt of supply, because the follower's body effect adds to the
+gate's own motion. With the capacitor on ``VSS`` its whole 80 fF carries the
+ripple, and with the capacitor on ``VDD`` it still sees 0.13 V per volt
+(63 pA). The third line removes the body effect, which would need the
+follower in an isolated p-well inside a deep n-well. What remains there is
+the output stack's output conductance, 11.6 pA per volt at low frequency
+(38.7 dB alone), and the 2 fF of wiring and junctions from ``x`` to ``VSS``.
+40 dB needs less than 10 pA per volt in all, so it is out of reach for this
+topology without a cascoded output and a follower in its own well. Neither
+was drawn, and the row stays unmet.
+
+Supply current
+--------------
+
+The cell draws the mirrored current twice (input and output stacks) and the
+follower's bias. The operating points of ``make mirror_loop`` on the extracted
+cell give, at 10 nA, 0.168 µA (ss, -40 °C) to 0.226 µA (ff, 125 °C), of which
+20 nA is the mirrored current. The follower bias is therefore 0.15 µA to
+0.21 µA, set by the 0.42/3 µm sink against the 2/1 µm diode of ``vbn`` at
+1.5 µA. The supply budget is updated in Supply current budget.
+
+Limits of these results
+-----------------------
+
+- The bench bias is ideal. ``vcasc`` comes from a replica cascode through a
+  voltage-controlled source, and ``vbn`` from a diode fed by an ideal
+  source. ``bias_reference`` will replace both.
+- The photodiode is an estimate (10.7 µm by 20 µm of ps2dn junction). Its
+  dark current at 125 °C, about 3 nA, is 30 times the 0.1 nA background of
+  row 4 and six times the 0.5 nA background of row 6.
+- The sizing study runs at schematic level. The loop and the noise and supply
+  rejection figures are those of the extracted cell, but the extracted
+  wiring capacitances of ``make mirror_loop`` do not follow the corners,
+  while signoff's runs do.
+- The follower is found in a netlist as the only nfet with its gate on ``x``.
+  A follower drawn as two fingers would be refused by ``analysis/mirror.py``.

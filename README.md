@@ -11,9 +11,9 @@ On a fresh machine, from the repository root:
 | Command | What it does |
 |---|---|
 | `make` | creates the Python environment `.venv`, draws every leaf cell that exists (`build/mag`, `build/gds`, `build/lef`), copies the schematics to `build/spice`, extracts the layouts (`build/extracted`) and prints the hand analysis |
-| `make test` | runs the project's own tests (pytest and tcltest) and ends with a line `N passed, N failed` |
+| `make test` | extracts the layouts if needed, runs the project's own tests (pytest and tcltest) and ends with a line `N passed, N failed` |
 
-Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner) and `make signoff`.
+Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner), `make mirror_study` (the input-mirror sizing study, about 3 minutes on 4 cores), `make mirror_loop` (loop stability of the extracted input mirror) and `make signoff`.
 
 ## Tools
 
@@ -27,4 +27,4 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 
 ## Status
 
-Only `wta_element` is drawn so far. It and a strip of three abutted copies pass signoff's drc, lvs, pex and lef checks, and the cell meets its pitch row. Every other cell, the tile and the benches are listed in `signoff/pending`.
+`wta_element` and `input_mirror` are drawn. Each of them and a strip of three abutted copies pass signoff's drc, lvs, pex and lef checks, and both meet their pitch rows. The `noise` bench meets row 5 at every corner. The `psrr` stretch row is measured and not met (17 dB to 20 dB against 40 dB), for the reasons given in the reference manual. Every other cell, the tile and the remaining benches are listed in `signoff/pending`.
