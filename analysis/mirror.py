@@ -11,7 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from analysis.mismatch import SPICEINIT
-from analysis.wta_op import corners
+from analysis.hand import spice_lines
+from analysis.wta_op import corners, parse
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mirror"
@@ -44,7 +45,6 @@ FALL_FRACTION = 1 / 9
 PHASE_MARGIN_MIN_DEG = 45.0
 STEP_FRACTION = 0.1
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 ERROR_WORDS = re.compile(r"^\s*error|singular matrix|timestep too small|no convergence|aborted|could not find", re.I)
 
 
@@ -110,17 +110,7 @@ def subckt(candidate, name="input_mirror"):
 
 def read_subckt(text, name="input_mirror"):
     """Return (ports, body lines) of one subcircuit, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        stripped = raw.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError("continuation line before any statement")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
+    lines = spice_lines(text)
     found = None
     for index, line in enumerate(lines):
         tokens = line.split()
@@ -294,20 +284,10 @@ def run_deck(folder, name, deck):
 
 
 def figures(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in names:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in values.values()):
-        raise SimulationError("ngspice printed a non-finite figure")
-    return values
+    try:
+        return parse(text, names)
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
 
 
 def read_columns(path, count):
