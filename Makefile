@@ -7,7 +7,7 @@ CONFIG := signoff/line_detector.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop review test signoff clean
+.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop noise review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -44,6 +44,9 @@ wta_op: $(PYTHON) extracted
 
 mirror_study: $(PYTHON)
 	$(PYTHON) -m analysis.mirror_study
+
+noise: $(PYTHON)
+	$(PYTHON) -m analysis.noise
 
 mirror_loop: $(PYTHON) extracted
 	$(PYTHON) -m analysis.mirror --netlist build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv

@@ -14,6 +14,7 @@ from scipy import integrate, optimize, special, stats
 ROOT = Path(__file__).resolve().parent.parent
 PELGROM_CSV = ROOT / "analysis" / "pelgrom.csv"
 WTA_SCHEMATIC = ROOT / "cells" / "wta_element.spice"
+MIRROR_SIZING = ROOT / "analysis" / "mirror_sizing.csv"
 
 PIXELS = 20
 GROUPS = 5
@@ -273,13 +274,37 @@ def read_ms_size(path=WTA_SCHEMATIC, instance="xms", subckt="wta_element"):
     return width, length, int(multiplier)
 
 
+def read_mirror(path=MIRROR_SIZING):
+    """Pair sigma of the chosen input mirror, in the sizing study's own units (percent)."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: mirror sizing table is missing (written by analysis/mirror_study.py)")
+    with open(path, newline="") as handle:
+        lines = [line for line in handle if line.strip() and not line.lstrip().startswith("#")]
+    rows = list(csv.DictReader(lines))
+    for column in ("candidate", "sigma_pair_hand_pct", "sigma_pair_mc_pct", "chosen"):
+        if not rows or column not in rows[0]:
+            raise ValueError(f"{path}: header lacks {column}")
+    chosen = [row for row in rows if row["chosen"] == "yes"]
+    if len(chosen) != 1:
+        raise ValueError(f"{path}: {len(chosen)} candidates are marked chosen, expected one")
+    row = chosen[0]
+    sigmas = []
+    for column in ("sigma_pair_hand_pct", "sigma_pair_mc_pct"):
+        value = plain_number(row[column], f"{path}: {row['candidate']} {column}")
+        if not 0.1 <= value <= 50:
+            raise ValueError(f"{path}: {row['candidate']} {column} = {value} is not a percentage of a matched pair")
+        sigmas.append(value / 100)
+    return row["candidate"], sigmas[0], sigmas[1]
+
+
 # report
 
 def percent(value):
     return f"{100 * value:.3f}"
 
 
-def report(table, ms_size, out=None):
+def report(table, ms_size, mirror=None, out=None):
     out = out or sys.stdout
 
     def line(name, value):
@@ -343,11 +368,27 @@ def report(table, ms_size, out=None):
     line("sample_pass", f"{sample_pass:.6f}")
     line("run_pass_38_of_40", f"{run_pass_probability(sample_pass):.6f}")
 
+    if mirror is None:
+        return
+    name, sigma_hand, sigma_mc = mirror
+    sigma_mirror = max(sigma_hand, sigma_mc)
+    sigma_pixel = math.hypot(sigma_mirror, sigma_drawn)
+    sample_pass = sample_pass_probability(sigma_pixel, margin)
+    print("\n[matching_at_drawn_mirror]", file=out)
+    line("mirror_candidate", name)
+    line("mirror_pair_hand_pct", percent(sigma_hand))
+    line("mirror_pair_mc_pct", percent(sigma_mc))
+    line("mirror_within_allowance", str(left is not None and sigma_mirror <= left).lower())
+    line("sigma_pixel_pct", percent(sigma_pixel))
+    line("sample_pass", f"{sample_pass:.6f}")
+    line("run_pass_38_of_40", f"{run_pass_probability(sample_pass):.6f}")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hand analysis of the line detector")
     parser.add_argument("--pelgrom", type=Path, default=PELGROM_CSV)
     parser.add_argument("--schematic", type=Path, default=WTA_SCHEMATIC)
+    parser.add_argument("--sizing", type=Path, default=MIRROR_SIZING)
     args = parser.parse_args(argv)
 
     # read every input before printing, so a bad input never leaves a partial report
@@ -355,11 +396,12 @@ def main(argv=None):
         table = read_pelgrom(args.pelgrom)
         ms_coefficients(table)
         ms_size = read_ms_size(args.schematic)
+        mirror = read_mirror(args.sizing)
     except (OSError, ValueError) as error:
         print(f"hand.py: {error}", file=sys.stderr)
         return 1
 
-    report(table, ms_size)
+    report(table, ms_size, mirror)
     return 0
 
 

@@ -159,6 +159,7 @@ def study(candidates=CANDIDATES, jobs=4):
             "winner_drop_pct": 100 * max(run["winner_drop"] for run in runs.values()),
             "supply_ua": 1e6 * runs["tt"]["supply_a"],
             "phase_margin_deg": min(margins) if margins else None,
+            "chosen": "yes" if candidate.name == CHOSEN else "no",
         })
     return rows, {"sigma_ms_pct": 100 * sigma_ms, "margin_pct": 100 * margin}
 
@@ -166,7 +167,7 @@ def study(candidates=CANDIDATES, jobs=4):
 COLUMNS = ("candidate", "form", "area_um2", "gm_id", "sigma_pair_hand_pct", "sigma_pair_mc_pct", "sigma_pixel_pct",
            "sample_pass", "run_pass", "rise_tt_us", "fall_tt_us", "rise_us", "fall_us", "cascode_vds_min_v",
            "m1_vsd_min_v", "winner_drop_pct",
-           "supply_ua", "phase_margin_deg")
+           "supply_ua", "phase_margin_deg", "chosen")
 
 
 def format_value(value):

@@ -139,7 +139,10 @@ The chosen size is **f6s042x10c80**: the follower-driven mirror with six
 0.42/10 µm ``pfet_01v8`` in series on each side and 80 fF on ``x``. It has
 the pixel sigma of the largest plain mirror with a third of its settling
 time, keeps a margin of 54.8° at 100 nA, and costs about 0.2 µA of supply per
-pixel. The drawn cell uses a 6.2 µm by 6.2 µm MIM capacitor, which the kit
+pixel. ``make hand`` reads the row marked ``chosen`` in the table and prints
+the per-pixel sigma of the drawn mirror with M_S, 1.67 %, which passes 38 of
+40 samples with a probability that rounds to 1.000000. The drawn cell uses a
+6.2 µm by 6.2 µm MIM capacitor, which the kit
 models as 80.6 fF at the typical corner (2 fF/µm² over the drawn side plus
 0.15 µm).
 

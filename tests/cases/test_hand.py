@@ -17,6 +17,7 @@ from analysis import hand  # noqa: E402
 CASES = Path(__file__).resolve().parent / "hand"
 PELGROM = CASES / "pelgrom.csv"
 SCHEMATIC = CASES / "wta_element.spice"
+SIZING = CASES / "mirror_sizing.csv"
 
 
 def write_variant(source, target, old, new):
@@ -263,7 +264,7 @@ def parse_report(text):
 
 
 def test_report_values(capsys):
-    assert hand.main(["--pelgrom", str(PELGROM), "--schematic", str(SCHEMATIC)]) == 0
+    assert hand.main(["--pelgrom", str(PELGROM), "--schematic", str(SCHEMATIC), "--sizing", str(SIZING)]) == 0
     values = parse_report(capsys.readouterr().out)
     assert float(values["n20_k5.p_equation4"]) == 0.015625
     assert values["n20_k5.patterns"] == "16/1024"
@@ -273,13 +274,18 @@ def test_report_values(capsys):
     assert values["sigma_ms_pct"] == "0.940"
     assert values["ms_within_budget"] == "true"
     assert abs(float(values["range_p99_20"]) - 5.65) < 0.1
+    # the larger of the two mirror sigmas, 1.352 %, beside M_S's 0.940 %
+    assert values["mirror_candidate"] == "large"
+    assert float(values["sigma_pixel_pct"]) == pytest.approx(math.hypot(1.352, 0.940), abs=1e-3)
+    assert values["mirror_within_allowance"] == "true"
 
 
-@pytest.mark.parametrize("broken", ["pelgrom", "schematic"])
+@pytest.mark.parametrize("broken", ["pelgrom", "schematic", "sizing"])
 def test_missing_input_prints_nothing(tmp_path, capsys, broken):
-    arguments = {"pelgrom": PELGROM, "schematic": SCHEMATIC}
+    arguments = {"pelgrom": PELGROM, "schematic": SCHEMATIC, "sizing": SIZING}
     arguments[broken] = tmp_path / "absent"
-    code = hand.main(["--pelgrom", str(arguments["pelgrom"]), "--schematic", str(arguments["schematic"])])
+    code = hand.main(["--pelgrom", str(arguments["pelgrom"]), "--schematic", str(arguments["schematic"]),
+                      "--sizing", str(arguments["sizing"])])
     captured = capsys.readouterr()
     assert code != 0
     assert captured.out == ""
@@ -295,3 +301,39 @@ def test_command_line_exit_status(tmp_path):
     assert result.returncode != 0
     assert "not finite" in result.stderr
     assert result.stdout == ""
+
+
+# chosen input mirror
+
+def sizing_variant(tmp_path, old, new):
+    return write_variant(SIZING, tmp_path / "mirror_sizing.csv", old, new)
+
+
+def test_read_mirror_takes_the_chosen_row():
+    assert hand.read_mirror(SIZING) == ("large", pytest.approx(0.01352), pytest.approx(0.0128))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("1.280,yes", "1.280,no", "0 candidates"),
+    ("2.015,no", "2.015,yes", "2 candidates"),
+    ("1.352,1.280", "1.352,n/a", "not a plain number"),
+    ("1.352,1.280", "50.1,1.280", "not a percentage"),
+    ("1.352,1.280", "1.352,0.09", "not a percentage"),
+    (",chosen", ",picked", "header lacks chosen"),
+])
+def test_read_mirror_refuses_bad_tables(tmp_path, old, new, message):
+    with pytest.raises(ValueError, match=message):
+        hand.read_mirror(sizing_variant(tmp_path, old, new))
+
+
+@pytest.mark.parametrize("value", ["50.0", "0.1"])
+def test_read_mirror_accepts_the_limits(tmp_path, value):
+    assert hand.read_mirror(sizing_variant(tmp_path, "1.352,1.280", f"{value},1.280"))[1] == pytest.approx(
+        float(value) / 100)
+
+
+def test_read_mirror_refuses_an_empty_table(tmp_path):
+    path = tmp_path / "mirror_sizing.csv"
+    path.write_text("# nothing\n")
+    with pytest.raises(ValueError, match="header lacks"):
+        hand.read_mirror(path)

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -53,3 +54,21 @@ def test_capacitor_returns_to_vdd():
 
 def test_chosen_candidate_is_in_the_table():
     assert sum(candidate.name == mirror_study.CHOSEN for candidate in mirror_study.CANDIDATES) == 1
+
+
+def test_small_step_settles_as_the_loop_gain_predicts(tmp_path):
+    # a 10 % step at 1 nA stays linear, and with about 70 degrees of margin the closed loop is close to one pole
+    # at the unity-gain frequency, so the settling chain of the study is held against the loop run
+    from analysis.wta_op import corners
+
+    corner = corners()["tt"]
+    text = CELL.read_text()
+    loop = mirror.loop_corner(corner, text, [1.05e-9], tmp_path / "loop")[0]
+    deck, up, down = mirror.bench_deck(corner, [text], [("0", "input_mirror")], {"0": "g"}, [1e-9],
+                                       low=1e-9, high=1.1e-9)
+    mirror.run_deck(tmp_path / "step", "bench.sp", deck)
+    settled = mirror.settle_figures(tmp_path / "step", "0", up, down)
+    tau = 1 / (2 * math.pi * loop["unity_hz"])
+    assert loop["phase_margin_deg"] > 65
+    assert settled["rise_s"] == pytest.approx(math.log(10) * tau, rel=0.3)
+    assert settled["fall_s"] == pytest.approx(math.log(9) * tau, rel=0.3)

@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | `make` | creates the Python environment `.venv`, draws every leaf cell that exists (`build/mag`, `build/gds`, `build/lef`), copies the schematics to `build/spice`, extracts the layouts (`build/extracted`) and prints the hand analysis |
 | `make test` | extracts the layouts if needed, runs the project's own tests (pytest and tcltest) and ends with a line `N passed, N failed` |
 
-Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner), `make mirror_study` (the input-mirror sizing study, about 3 minutes on 4 cores), `make mirror_loop` (loop stability of the extracted input mirror) and `make signoff`.
+Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner), `make mirror_study` (the input-mirror sizing study, about 3 minutes on 4 cores), `make mirror_loop` (loop stability of the extracted input mirror), `make noise` (the noise cross-check of one mirror stack and of the whole mirror) and `make signoff`.
 
 ## Tools
 
