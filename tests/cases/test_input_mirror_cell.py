@@ -72,3 +72,20 @@ def test_small_step_settles_as_the_loop_gain_predicts(tmp_path):
     assert loop["phase_margin_deg"] > 65
     assert settled["rise_s"] == pytest.approx(math.log(10) * tau, rel=0.3)
     assert settled["fall_s"] == pytest.approx(math.log(9) * tau, rel=0.3)
+
+
+def test_extracted_loop_keeps_its_margin_at_every_corner(tmp_path):
+    # 100 nA is where the margin is least; the run of make mirror_loop covers the other currents
+    from concurrent.futures import ThreadPoolExecutor
+
+    from analysis.wta_op import corners
+
+    netlist = ROOT / "build" / "extracted" / "input_mirror.spice"
+    assert netlist.is_file(), "make extracted writes the netlist"
+    text = netlist.read_text()
+    table = corners()
+    with ThreadPoolExecutor(max_workers=5) as pool:
+        results = dict(zip(table, pool.map(
+            lambda name: mirror.loop_corner(table[name], text, [100e-9], tmp_path / name)[0], table)))
+    margins = {name: result["phase_margin_deg"] for name, result in results.items()}
+    assert min(margins.values()) >= mirror.PHASE_MARGIN_MIN_DEG, margins
