@@ -142,13 +142,18 @@ def ms_within_budget(sigma_ms_value, sigma_total, mirror=MIRROR_ALLOWANCE):
 
 # inputs
 
-def read_pelgrom(path=PELGROM_CSV):
+def table_lines(path, what, writer):
+    """Lines of a committed CSV table without its comments and blank lines."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"{path}: Pelgrom table is missing (written by analysis/mismatch.py)")
-
+        raise FileNotFoundError(f"{path}: {what} is missing (written by {writer})")
     with open(path, newline="") as handle:
-        lines = [line for line in handle if line.strip() and not line.lstrip().startswith("#")]
+        return [line for line in handle if line.strip() and not line.lstrip().startswith("#")]
+
+
+def read_pelgrom(path=PELGROM_CSV):
+    path = Path(path)
+    lines = table_lines(path, "Pelgrom table", "analysis/mismatch.py")
     if not lines:
         raise ValueError(f"{path}: no header and no rows")
 
@@ -275,13 +280,9 @@ def read_ms_size(path=WTA_SCHEMATIC, instance="xms", subckt="wta_element"):
 
 
 def read_mirror(path=MIRROR_SIZING):
-    """Pair sigma of the chosen input mirror, in the sizing study's own units (percent)."""
+    """Name and pair sigmas, as fractions, of the input mirror marked chosen in the sizing table."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: mirror sizing table is missing (written by analysis/mirror_study.py)")
-    with open(path, newline="") as handle:
-        lines = [line for line in handle if line.strip() and not line.lstrip().startswith("#")]
-    rows = list(csv.DictReader(lines))
+    rows = list(csv.DictReader(table_lines(path, "mirror sizing table", "analysis/mirror_study.py")))
     for column in ("candidate", "sigma_pair_hand_pct", "sigma_pair_mc_pct", "chosen"):
         if not rows or column not in rows[0]:
             raise ValueError(f"{path}: header lacks {column}")
