@@ -33,6 +33,8 @@ PHOTODIODE_AREA_UM2 = 10.7 * 20.0
 PHOTODIODE_PERIMETER_UM = 2 * (10.7 + 20.0)
 
 LOOP_CURRENTS = (0.1e-9, 1e-9, 10e-9, 100e-9)
+PHASE_MARGIN_MIN_DEG = 45.0
+STEP_FRACTION = 0.1
 MATCH_A = 10e-9
 
 # row 4 winner: a step from the background to 1 nA and back
@@ -42,8 +44,6 @@ SETTLE_START_S = 10e-6
 SETTLE_HOLD_S = 400e-6
 RISE_FRACTION = 0.9
 FALL_FRACTION = 1 / 9
-PHASE_MARGIN_MIN_DEG = 45.0
-STEP_FRACTION = 0.1
 
 ERROR_WORDS = re.compile(r"^\s*error|singular matrix|timestep too small|no convergence|aborted|could not find", re.I)
 

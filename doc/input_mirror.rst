@@ -187,7 +187,8 @@ holds the run of 2026-12-19.
 The least margin is 57.0° at ss, -40 °C and 100 nA, against the 45° required
 from 0.1 nA to 100 nA. The overshoot agrees with a second-order loop of that
 margin (the test ``test_mirror.py`` holds the two within 5° at tt).
-``make mirror_loop`` exits non-zero below 45°. At 125 °C the photodiode
+``make mirror_loop`` exits non-zero below 45°, and ``make test`` runs the
+100 nA point of the extracted cell at all five corners and fails below 45°. At 125 °C the photodiode
 estimate's dark current, about 3 nA, adds to the input, so the 0.1 nA points
 there behave like 3 nA.
 
