@@ -238,13 +238,15 @@ prints ``mirror_db`` = 20 log10(1 nA / |output current at 1 kHz per volt|).
 The stretch row asks for 40 dB. It is **not met**. The signoff run of
 2026-12-19 reads 17.4 dB (ss, 125 °C) to 19.8 dB (ff, -40 °C).
 
-Three versions were measured at tt:
+Three versions were measured at tt with ``ngspice`` on the deck that signoff
+wrote for the ``psrr`` bench, the first and the last with one line of the
+extracted netlist edited:
 
 .. csv-table::
    :header-rows: 1
 
    "Version", "Output current per volt at 1 kHz", "``mirror_db``"
-   "capacitor on ``VSS`` (first draw, extracted)", "620 pA", "4.2 dB"
+   "capacitor on ``VSS``, as first drawn (extracted netlist edited)", "620 pA", "4.2 dB"
    "capacitor on ``VDD`` (drawn cell, extracted)", "113 pA", "19.0 dB"
    "capacitor on ``VDD``, follower body on its source (extracted netlist edited)", "31 pA", "30.1 dB"
 
@@ -256,7 +258,8 @@ ripple, and with the capacitor on ``VDD`` it still sees 0.13 V per volt
 (63 pA). The third line removes the body effect, which would need the
 follower in an isolated p-well inside a deep n-well. What remains there is
 the output stack's output conductance, 11.6 pA per volt at low frequency
-(38.7 dB alone), and the 2 fF of wiring and junctions from ``x`` to ``VSS``.
+(38.7 dB alone), and the capacitance from ``x`` to ``VSS``, 2.1 fF of
+extracted wiring and the cascode's drain junction.
 40 dB needs less than 10 pA per volt in all, so it is out of reach for this
 topology without a cascoded output and a follower in its own well. Neither
 was drawn, and the row stays unmet.
