@@ -116,6 +116,13 @@ def run_pass_probability(sample_pass, samples=SAMPLES, required=SAMPLES_REQUIRED
     return float(stats.binom.sf(required - 1, samples, sample_pass))
 
 
+def pixel_yield(sigma_mirror, sigma_ms_value, margin):
+    """Per-pixel sigma of the mirror pair and M_S together, and the sample and run pass probabilities."""
+    sigma = math.hypot(sigma_mirror, sigma_ms_value)
+    sample = sample_pass_probability(sigma, margin)
+    return sigma, sample, run_pass_probability(sample)
+
+
 # M_S sizing
 
 def sigma_ms(avt_mv_um, gm_id, area_um2):
@@ -362,19 +369,17 @@ def report(table, ms_size, mirror=None, out=None):
     line("mirror_left_pct", "none" if left is None else percent(left))
     line("ms_within_budget", str(ms_within_budget(sigma_drawn, sigma_total)).lower())
 
-    sigma_pixel = math.hypot(MIRROR_ALLOWANCE, sigma_drawn)
-    sample_pass = sample_pass_probability(sigma_pixel, margin)
+    sigma_pixel, sample_pass, run_pass = pixel_yield(MIRROR_ALLOWANCE, sigma_drawn, margin)
     print("\n[matching_at_drawn_ms]", file=out)
     line("sigma_pixel_pct", percent(sigma_pixel))
     line("sample_pass", f"{sample_pass:.6f}")
-    line("run_pass_38_of_40", f"{run_pass_probability(sample_pass):.6f}")
+    line("run_pass_38_of_40", f"{run_pass:.6f}")
 
     if mirror is None:
         return
     name, sigma_hand, sigma_mc = mirror
     sigma_mirror = max(sigma_hand, sigma_mc)
-    sigma_pixel = math.hypot(sigma_mirror, sigma_drawn)
-    sample_pass = sample_pass_probability(sigma_pixel, margin)
+    sigma_pixel, sample_pass, run_pass = pixel_yield(sigma_mirror, sigma_drawn, margin)
     print("\n[matching_at_drawn_mirror]", file=out)
     line("mirror_candidate", name)
     line("mirror_pair_hand_pct", percent(sigma_hand))
@@ -382,7 +387,7 @@ def report(table, ms_size, mirror=None, out=None):
     line("mirror_within_allowance", str(left is not None and sigma_mirror <= left).lower())
     line("sigma_pixel_pct", percent(sigma_pixel))
     line("sample_pass", f"{sample_pass:.6f}")
-    line("run_pass_38_of_40", f"{run_pass_probability(sample_pass):.6f}")
+    line("run_pass_38_of_40", f"{run_pass:.6f}")
 
 
 def main(argv=None):

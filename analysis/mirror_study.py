@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from analysis import hand, mirror
+from analysis.hand import pixel_yield
 from analysis.wta_op import corners
 
 ROOT = mirror.ROOT
@@ -86,9 +87,9 @@ def corner_run(corner, candidates, folder):
             raise mirror.SimulationError(f"{folder}: gate {tag} does not fall as the current rises")
         try:
             result = mirror.settle_figures(folder, tag, up, down)
-        except ValueError as error:
+        except ValueError:
             # an oscillating candidate is a row of the table, not a failed study
-            result = {"rise_s": math.inf, "fall_s": math.inf, "problem": str(error)}
+            result = {"rise_s": math.inf, "fall_s": math.inf}
         result["gm_id"] = math.log(1.01 / 0.99) / swing
         result["cascode_vds_v"] = min(values[f"x_v_{tag}_{index}"] - values[f"pd_v_{tag}_{index}"]
                                       for index in range(len(HEADROOM_A)))
@@ -106,12 +107,6 @@ def loop_run(corner, candidates, folder):
     entries = [(str(index), f"mirror_{candidate.name}", LOOP_WORST_A) for index, candidate in enumerate(candidates)]
     output = mirror.run_deck(folder, "loop.sp", mirror.loop_deck(corner, definitions, entries))
     return [mirror.loop_figures(output, folder, tag) for tag, _, _ in entries]
-
-
-def pixel_yield(sigma_pair, sigma_ms, margin):
-    sigma = math.hypot(sigma_pair, sigma_ms)
-    sample = hand.sample_pass_probability(sigma, margin)
-    return sigma, sample, hand.run_pass_probability(sample)
 
 
 def study(candidates=CANDIDATES, jobs=4):
@@ -180,11 +175,13 @@ def format_value(value):
     return str(value)
 
 
+def csv_lines(rows):
+    return [",".join(COLUMNS)] + [",".join(format_value(row[column]) for column in COLUMNS) for row in rows]
+
+
 def write_csv(rows, context, path=STUDY_CSV):
     lines = [f"# written by analysis/mirror_study.py; sigma_ms_pct {context['sigma_ms_pct']:.3f}, "
-             f"margin_pct {context['margin_pct']:.3f}",
-             ",".join(COLUMNS)]
-    lines += [",".join(format_value(row[column]) for column in COLUMNS) for row in rows]
+             f"margin_pct {context['margin_pct']:.3f}"] + csv_lines(rows)
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -197,9 +194,7 @@ def main(argv=None):
     if not chosen:
         sys.exit("mirror_study: no candidate chosen")
     rows, context = study(chosen, args.jobs)
-    print(",".join(COLUMNS))
-    for row in rows:
-        print(",".join(format_value(row[column]) for column in COLUMNS))
+    print("\n".join(csv_lines(rows)))
     if not args.only:
         write_csv(rows, context)
 
