@@ -77,13 +77,13 @@ proc input_mirror::draw {{sizes {}}} {
     set spine_x2 14.3
     draw::via1 14.02 0.37 14.28 0.63
     draw::rect m1 $spine_x1 0.28 $spine_x2 14.42
-    lassign [lindex $right [expr {$stack - 1}]] vx1 vy1 vx2 vy2
+    lassign [lindex $right [expr {$stack - 1}]] vx1 vy1 - vy2
     draw::rect m1 [expr {$vx1 - 0.03}] $vy1 $spine_x2 $vy2
 
     # a leaves at the bottom edge above wta_element's a
     set a_x1 9.63
     set a_x2 9.86
-    lassign [lindex $right 0] ox1 oy1 ox2 oy2
+    lassign [lindex $right 0] - oy1 ox2 oy2
     draw::rect m1 $a_x1 $oy1 [expr {$ox2 + 0.03}] $oy2
     draw::pin a m1 $a_x1 0 $a_x2 $oy2
 
@@ -103,8 +103,8 @@ proc input_mirror::draw {{sizes {}}} {
     draw::rect li $bx1 11.1 $bx2 $by2
 
     # g: bias drain, follower source and the pfet gates
-    lassign [dict get $bias drain] gx1 gy1 gx2 gy2
-    lassign [dict get $follower source] fx1 fy1 fx2 -
+    lassign [dict get $bias drain] gx1 gy1 - gy2
+    lassign [dict get $follower source] - - fx2 -
     draw::rect li $gx1 $gy1 $fx2 $gy2
     draw::rect li [expr {$tab_x - 0.08}] $tab_y [expr {$tab_x + 0.2}] $gy2
 
@@ -112,7 +112,7 @@ proc input_mirror::draw {{sizes {}}} {
     set fc [expr {$follower_x + $follower_l / 2.0 - $c / 2}]
     draw::rect poly $follower_x [expr {$yn - 0.58}] [expr {$follower_x + $follower_l}] $yn
     draw::contact pc $fc [expr {$yn - 0.5}] [expr {$fc + $c}] [expr {$yn - 0.5 + $c}]
-    lassign [dict get $cascode drain] kx1 ky1 kx2 ky2
+    lassign [dict get $cascode drain] kx1 - kx2 ky2
     draw::rect li $fc [expr {$yn - 0.5}] $kx2 [expr {$yn - 0.5 + $c}]
     draw::rect li $kx1 [expr {$yn - 0.5}] $kx2 $ky2
     lassign [lindex $right end] ix1 iy1 ix2 iy2
