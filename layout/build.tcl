@@ -37,12 +37,19 @@ foreach leaf $leaves {
         strip::draw $leaf $pins 3 $shared
         select top cell
         save ${leaf}_strip
-        gds write [file join $build gds ${leaf}_strip.gds]
         lef write [file join $build lef ${leaf}_strip.lef]
     } message]} {
         puts stderr "$leaf: $message"
         exit 1
     }
+}
+
+# a second gds write of a cell in one session loses the xhigh_po implant (79/20),
+# so the strips are written by a session of their own
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+if {[catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root layout strip_gds.tcl] 2>@1} message]} {
+    puts stderr "strip gds: $message"
+    exit 1
 }
 
 quit -noprompt

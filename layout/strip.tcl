@@ -17,4 +17,10 @@ proc strip::draw {leaf pins count shared} {
             draw::pin $name $layer [expr {$x1 + $x}] $y1 [expr {$x2 + $x}] $y2 $use
         }
     }
+
+    # the strip's abutment box spans the copies' own boxes
+    if {![catch {cellname property $leaf FIXED_BBOX} bbox] && [llength $bbox] == 4} {
+        lassign $bbox x1 y1 x2 y2
+        property FIXED_BBOX "$x1 $y1 [expr {$x1 + $count * ($x2 - $x1)}] $y2"
+    }
 }
