@@ -24,13 +24,14 @@ PORTS = ("pd", "a", "vcasc", "vbn", "VDD", "VSS")
 
 # bench conditions shared with the noise and psrr benches
 REFERENCE_A = 1.5e-6
+REFERENCE_DIODE = (8.0, 4.0)
 PD_V = 0.35
 OUTPUT_V = 1.0
 WINNER_A_V = 1.37
 
-# photodiode estimate until that cell is drawn: 10.7 um by 20 um of ps2dn junction
-PHOTODIODE_AREA_UM2 = 10.7 * 20.0
-PHOTODIODE_PERIMETER_UM = 2 * (10.7 + 20.0)
+# the drawn photodiode's 10.7 um by 16 um junction, given its perimeter, which magic's extraction leaves out
+PHOTODIODE_AREA_UM2 = 10.7 * 16.0
+PHOTODIODE_PERIMETER_UM = 2 * (10.7 + 16.0)
 
 LOOP_CURRENTS = (0.1e-9, 1e-9, 10e-9, 100e-9)
 PHASE_MARGIN_MIN_DEG = 45.0
@@ -61,7 +62,7 @@ class Candidate:
     stack: int = 1
     cap_ff: float = 0.0
     follower: tuple = ("nfet_01v8_lvt", 1.0, 0.5)
-    bias: tuple = (0.42, 3.0)
+    bias: tuple = (1.26, 4.0)
     cascode: tuple = (1.0, 1.0)
 
     @property
@@ -163,13 +164,13 @@ def header(corner, title):
             "evcasc vcasc 0 vcref 0 1"]
 
 
-def instance(tag, name, vdd, current, opened=False):
+def instance(tag, name, vdd, current, opened=False, diode=REFERENCE_DIODE):
     # each instance has its own vbn diode at the reference current, photodiode and output source
     loop = f" n{tag} nf{tag}" if opened else ""
     lines = [f"x{tag} pd{tag} a{tag} vcasc vbn{tag} VDD{tag} 0{loop} {name}{'_open' if opened else ''}",
              f"vcell{tag} VDD{tag} 0 {vdd}",
              f"iref{tag} VDD vbn{tag} {REFERENCE_A:g}",
-             f"xdiode{tag} vbn{tag} vbn{tag} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1",
+             f"xdiode{tag} vbn{tag} vbn{tag} 0 0 sky130_fd_pr__nfet_01v8 w={diode[0]:g} l={diode[1]:g}",
              f"xpd{tag} 0 pd{tag} sky130_fd_pr__model__parasitic__diode_ps2dn area={PHOTODIODE_AREA_UM2:g} "
              f"perim={PHOTODIODE_PERIMETER_UM:g}",
              f"vout{tag} a{tag} 0 {OUTPUT_V}",

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import math
 import shutil
 import statistics
@@ -42,6 +43,19 @@ CANDIDATES = (
 )
 
 CHOSEN = "f6s042x10c80"
+
+# follower sinks of the chosen mirror, each with the vbn diode it runs from; the first is the sink that the
+# loop and the supply were verified with, on the 2/1 diode that bias_reference had before
+SINKS = (
+    ((0.42, 3.0), (2.0, 1.0)),
+    ((0.42, 3.0), mirror.REFERENCE_DIODE),
+    ((0.84, 2.5), mirror.REFERENCE_DIODE),
+    ((1.0, 3.0), mirror.REFERENCE_DIODE),
+    ((1.26, 4.0), mirror.REFERENCE_DIODE),
+    ((1.26, 4.5), mirror.REFERENCE_DIODE),
+    ((1.5, 5.0), mirror.REFERENCE_DIODE),
+)
+SINK_CURRENTS = (0.1e-9, 10e-9, 100e-9)
 
 
 def mismatch_deck(seed, candidates, current=MATCH_A):
@@ -159,6 +173,59 @@ def study(candidates=CANDIDATES, jobs=4):
     return rows, {"sigma_ms_pct": 100 * sigma_ms, "margin_pct": 100 * margin}
 
 
+# follower sink
+
+def sink_deck(corner, sinks=SINKS, currents=SINK_CURRENTS):
+    chosen = next(candidate for candidate in CANDIDATES if candidate.name == CHOSEN)
+    lines = mirror.header(corner, "follower sink bias")
+    tags = []
+    for index, (bias, diode) in enumerate(sinks):
+        name = f"mirror_sink{index}"
+        lines.append(mirror.subckt(dataclasses.replace(chosen, bias=bias), name).strip())
+        for point, current in enumerate(currents):
+            tags.append(f"{index}_{point}")
+            lines += mirror.instance(tags[-1], name, corner["vdd"], current, diode=diode)
+    lines += [".control", "op"]
+    lines += [mirror.echo(f"{kind}_{tag}", f"i({source}{tag})") for tag in tags
+              for kind, source in (("supply_a", "vcell"), ("out_a", "vout"))]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sink_run(corner, folder, sinks=SINKS, currents=SINK_CURRENTS):
+    """Follower bias in A of every sink at every current, taken as the supply less the input and output currents."""
+    output = mirror.run_deck(folder, "sink.sp", sink_deck(corner, sinks, currents))
+    names = [f"{kind}_{index}_{point}" for index in range(len(sinks)) for point in range(len(currents))
+             for kind in ("supply_a", "out_a")]
+    values = mirror.figures(output, names)
+    # the input stack carries what the output carries, dark current included
+    return [[-values[f"supply_a_{index}_{point}"] - 2 * values[f"out_a_{index}_{point}"]
+             for point in range(len(currents))] for index in range(len(sinks))]
+
+
+def sink_study(sinks=SINKS, currents=SINK_CURRENTS, jobs=4):
+    table = corners()
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = {name: pool.submit(sink_run, corner, BUILD / "sink" / name, sinks, currents)
+                for name, corner in table.items()}
+        runs = {name: future.result() for name, future in runs.items()}
+    middle = currents.index(MATCH_A)
+    rows = []
+    for index, (bias, diode) in enumerate(sinks):
+        every = [value for run in runs.values() for value in run[index]]
+        rows.append({"sink": f"{bias[0]:g}/{bias[1]:g}", "diode": f"{diode[0]:g}/{diode[1]:g}",
+                     **{name: 1e9 * run[index][middle] for name, run in runs.items()},
+                     "least": 1e9 * min(every), "largest": 1e9 * max(every)})
+    return rows
+
+
+def sink_lines(rows):
+    names = [key for key in rows[0] if key not in ("sink", "diode")]
+    lines = [",".join(["sink", "diode"] + [f"{name}_na" for name in names])]
+    lines += [",".join([row["sink"], row["diode"]] + [f"{row[name]:.1f}" for name in names]) for row in rows]
+    return lines
+
+
 COLUMNS = ("candidate", "form", "area_um2", "gm_id", "sigma_pair_hand_pct", "sigma_pair_mc_pct", "sigma_pixel_pct",
            "sample_pass", "run_pass", "rise_tt_us", "fall_tt_us", "rise_us", "fall_us", "cascode_vds_min_v",
            "m1_vsd_min_v", "winner_drop_pct",
@@ -189,7 +256,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Sizing study of the input mirror")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*")
+    parser.add_argument("--sinks", action="store_true", help="compare follower sinks instead")
     args = parser.parse_args(argv)
+    if args.sinks:
+        print("\n".join(sink_lines(sink_study(jobs=args.jobs))))
+        return
     chosen = [candidate for candidate in CANDIDATES if not args.only or candidate.name in args.only]
     if not chosen:
         sys.exit("mirror_study: no candidate chosen")

@@ -9,11 +9,12 @@ evcasc vcasc 0 vcref 0 1
 
 * follower sink bias
 iref VDD vbn 1.5u
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4
 
-* mirror, photodiode estimate and photocurrent
+* mirror, photodiode and photocurrent
+* the photodiode is the drawn junction with its perimeter, which magic's extraction leaves out
 xdut pd a vcasc vbn VDD 0 input_mirror
-xpd 0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=214 perim=61.4
+xpd 0 pd sky130_fd_pr__model__parasitic__diode_ps2dn area=171.2 perim=53.4
 iph pd 0 dc 1n
 
 * output held at 1.0 V

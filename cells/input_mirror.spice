@@ -15,6 +15,6 @@ XMO3 mo4 g mo3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
 XMO4 mo5 g mo4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
 XMO5 a g mo5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10
 XF VDD x g VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
-XB g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3
+XB g vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4
 XCX x VDD sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
 .ends

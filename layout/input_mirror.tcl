@@ -2,7 +2,7 @@ namespace eval input_mirror {
     variable sizes {
         mirror_w 0.42 mirror_l 10 stack 6
         follower_w 4 follower_l 0.5
-        bias_w 0.42 bias_l 3
+        bias_w 1.26 bias_l 4
         cascode_w 1 cascode_l 1
         cap_side 6.2
     }
@@ -89,8 +89,13 @@ proc input_mirror::draw {{sizes {}}} {
 
     # nfets above the well
     set yn 12.3
-    set bias [draw::mos nfet 2.0 $yn $bias_w $bias_l]
+    set bias_x 2.0
     set follower_x 7.0
+    set diff_reach [expr {$rules::gate_to_contact + $c + $rules::diff_surround}]
+    if {$bias_x + $bias_l + 2 * $diff_reach + $rules::diff_spacing > $follower_x + 1e-6} {
+        error "input_mirror: a sink of length $bias_l leaves no room before the follower at x = $follower_x um"
+    }
+    set bias [draw::mos nfet $bias_x $yn $bias_w $bias_l]
     set follower [draw::mos nfetlvt $follower_x $yn $follower_w $follower_l drain]
     set cascode_x [expr {13.0 - $cascode_l}]
     set cascode [draw::mos nfet $cascode_x $yn $cascode_w $cascode_l {source drain}]
@@ -103,9 +108,10 @@ proc input_mirror::draw {{sizes {}}} {
     draw::rect li $bx1 11.1 $bx2 $by2
 
     # g: bias drain, follower source and the pfet gates
+    # the strap reaches down to the end of the drain contact's li, to leave no li notch beside the gate tab
     lassign [dict get $bias drain] gx1 gy1 - gy2
     lassign [dict get $follower source] - - fx2 -
-    draw::rect li $gx1 $gy1 $fx2 $gy2
+    draw::rect li $gx1 [expr {$gy1 - $rules::li_surround}] $fx2 $gy2
     draw::rect li [expr {$tab_x - 0.08}] $tab_y [expr {$tab_x + 0.2}] $gy2
 
     # x: follower gate, cascode drain, input stack, capacitor
@@ -145,9 +151,9 @@ proc input_mirror::draw {{sizes {}}} {
     draw::via1 [expr {($spine_x1 + $spine_x2) / 2.0 - 0.13}] 14.07 [expr {($spine_x1 + $spine_x2) / 2.0 + 0.13}] 14.33
 
     # vbn to the bias gate
-    set bc [expr {2.0 + $bias_l / 2.0 - $c / 2}]
+    set bc [expr {$bias_x + $bias_l / 2.0 - $c / 2}]
     set bias_top [expr {$yn + $bias_w}]
-    draw::rect poly 2.0 $bias_top [expr {2.0 + $bias_l}] [expr {$bias_top + 0.61}]
+    draw::rect poly $bias_x $bias_top [expr {$bias_x + $bias_l}] [expr {$bias_top + 0.61}]
     draw::contact pc $bc [expr {$bias_top + 0.36}] [expr {$bc + $c}] [expr {$bias_top + 0.36 + $c}] 1
     draw::rect m1 [expr {$bc - 0.03}] [expr {$bias_top + 0.3}] [expr {$bc + $c + 0.03}] 16.9
     draw::via1 [expr {$bc + $c / 2 - 0.13}] 16.62 [expr {$bc + $c / 2 + 0.13}] 16.88

@@ -137,6 +137,15 @@ test mirror-too-long {a pfet 0.05 um longer is refused} -body {
     mirror_drawn {mirror_l 10.41}
 } -returnCodes error -match glob -result {*do not fit the pitch*}
 
+test mirror-sink-longest {the longest follower sink that clears the follower is drawn} -body {
+    mirror_drawn {bias_l 4.15}
+    expr {[llength $::shapes] > 0}
+} -result 1
+
+test mirror-sink-too-long {a follower sink 0.05 um longer is refused} -body {
+    mirror_drawn {bias_l 4.2}
+} -returnCodes error -match glob -result {*no room before the follower*}
+
 test mirror-odd-stack {an odd stack is refused, because both stacks must end on the right} -body {
     mirror_drawn {stack 5}
 } -returnCodes error -match glob -result {*even number*}

@@ -52,6 +52,26 @@ def test_capacitor_returns_to_vdd():
     assert line.split()[1:3] == ["x", "VDD"]
 
 
+def test_benches_make_vbn_from_one_diode():
+    # the sink is sized against this diode, so a bench with another one would move the follower bias
+    width, length = mirror.REFERENCE_DIODE
+    expected = f"sky130_fd_pr__nfet_01v8 w={width:g} l={length:g}"
+    generated = [line for line in mirror.instance("0", "input_mirror", 1.8, 1e-9) if line.startswith("xdiode")]
+    assert len(generated) == 1 and generated[0].endswith(expected)
+    for bench in ("noise.sp", "psrr.sp"):
+        lines = [line for line in (ROOT / "benches" / bench).read_text().splitlines() if line.startswith("xdiode")]
+        assert lines == [f"xdiode vbn vbn 0 0 {expected}"], bench
+
+
+def test_sink_keeps_the_follower_bias(monkeypatch, tmp_path):
+    # the loop and the supply were verified with the first sink of the study, so the drawn one must stay
+    # within its follower bias at every corner and current
+    monkeypatch.setattr(mirror_study, "BUILD", tmp_path)
+    verified = mirror_study.SINKS[0]
+    reference, drawn = mirror_study.sink_study((verified, (chosen().bias, mirror.REFERENCE_DIODE)), jobs=3)
+    assert reference["least"] <= drawn["least"] and drawn["largest"] <= reference["largest"], (reference, drawn)
+
+
 def test_chosen_candidate_is_in_the_table():
     assert sum(candidate.name == mirror_study.CHOSEN for candidate in mirror_study.CANDIDATES) == 1
 

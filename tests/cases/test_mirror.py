@@ -439,7 +439,7 @@ X3 mo1 g VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0
 X4 a g mo1 VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=10
 X5 VDD x g VSS sky130_fd_pr__nfet_01v8_lvt ad=1.16 pd=8.58
 + as=1.16 ps=8.58 w=4 l=0.5
-X6 g vbn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=3
+X6 g vbn VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 w=1.26 l=4
 X7 x VDD sky130_fd_pr__cap_mim_m3_1 l=6.2 w=6.2
 C0 VSS x 2.1e-15
 C1 VSS g 1.3e-15
@@ -649,6 +649,32 @@ def test_study_takes_the_worst_of_each_figure(monkeypatch, tmp_path):
     assert lines[1] == ",".join(mirror_study.COLUMNS)
     fields = dict(zip(mirror_study.COLUMNS, lines[2].split(",")))
     assert (fields["rise_us"], fields["rise_tt_us"], fields["phase_margin_deg"]) == ("unsettled", "80", "")
+
+
+def test_sink_deck_gives_every_sink_its_own_diode():
+    sinks = (((0.42, 3.0), (2.0, 1.0)), ((1.26, 4.0), (8.0, 4.0)))
+    deck = mirror_study.sink_deck(corners()["tt"], sinks, (1e-9, 10e-9)).splitlines()
+    diodes = [line.split()[-2:] for line in deck if line.startswith("xdiode")]
+    assert diodes == [["w=2", "l=1"]] * 2 + [["w=8", "l=4"]] * 2
+    drawn = [line.split()[-2:] for line in deck if line.startswith("XB ")]
+    assert drawn == [["w=0.42", "l=3"], ["w=1.26", "l=4"]]
+    assert sum(line.startswith("echo") for line in deck) == 8
+
+
+def test_sink_study_reads_the_bias_at_10na_and_the_extremes(monkeypatch, tmp_path):
+    sinks = (((0.42, 3.0), (2.0, 1.0)), ((1.26, 4.0), (8.0, 4.0)))
+    runs = {"tt": [[171e-9, 170e-9, 158e-9], [182e-9, 177e-9, 170e-9]],
+            "ss_cold": [[157e-9, 148e-9, 134e-9], [158e-9, 154e-9, 147e-9]]}
+    table = corners()
+    monkeypatch.setattr(mirror_study, "BUILD", tmp_path)
+    monkeypatch.setattr(mirror_study, "corners", lambda: {name: table[name] for name in runs})
+    monkeypatch.setattr(mirror_study, "sink_run", lambda corner, folder, *rest: runs[corner["name"]])
+    rows = mirror_study.sink_study(sinks, jobs=2)
+    assert rows[1] == pytest.approx({"sink": "1.26/4", "diode": "8/4", "tt": 177, "ss_cold": 154,
+                                     "least": 147, "largest": 182})
+    lines = mirror_study.sink_lines(rows)
+    assert lines[0] == "sink,diode,tt_na,ss_cold_na,least_na,largest_na"
+    assert lines[1] == "0.42/3,2/1,170.0,148.0,134.0,171.0"
 
 
 def loop_row(margin):
