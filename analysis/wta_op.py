@@ -30,8 +30,8 @@ xs2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
 
 x1 a1 d1 sink 0 wta_element
 x2 a2 d2 sink 0 wta_element
-xo1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
-xo2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5
+xo1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
+xo2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 isink sink 0 dc {sink}
 
 .control

@@ -52,27 +52,28 @@ Operating points
 
 ``make wta_op`` places two extracted elements on one group net, feeds them
 12 nA (winner) and 10 nA (loser) from long pfet mirrors, loads each ``d`` with
-an 8/0.5 ``pfet_01v8_lvt`` diode and sinks 7.5 µA (maximum mode, all five
-sinks through one winner) or 1.5 µA (centroid mode) from the group net. The
-table gives the figures of that run on 2026-12-19.
+a 4/1 ``pfet_01v8_lvt`` diode (the output diode of ``output_load``) and sinks
+7.5 µA (maximum mode, all five sinks through one winner) or 1.5 µA (centroid
+mode) from the group net. The table gives the figures of that run on
+2026-12-19.
 
 .. csv-table::
    :header-rows: 1
 
    "Corner", "Mode", "Group net", "Winner ``a``", "Loser ``a``", "d - group", "VDD - ``a``"
-   "tt", "maximum", "0.386 V", "1.202 V", "0.065 V", "0.892 V", "0.598 V"
-   "tt", "centroid", "0.387 V", "1.107 V", "0.060 V", "1.003 V", "0.693 V"
-   "ss_cold", "maximum", "0.479 V", "1.369 V", "0.137 V", "0.597 V", "0.431 V"
-   "ss_cold", "centroid", "0.479 V", "1.286 V", "0.104 V", "0.691 V", "0.514 V"
-   "ss_hot", "maximum", "0.288 V", "1.066 V", "0.060 V", "1.061 V", "0.734 V"
-   "ss_hot", "centroid", "0.289 V", "0.951 V", "0.058 V", "1.188 V", "0.849 V"
-   "ff_cold", "maximum", "0.449 V", "1.290 V", "0.105 V", "0.804 V", "0.510 V"
-   "ff_cold", "centroid", "0.450 V", "1.208 V", "0.086 V", "0.900 V", "0.592 V"
-   "ff_hot", "maximum", "0.259 V", "0.984 V", "0.059 V", "1.262 V", "0.816 V"
-   "ff_hot", "centroid", "0.259 V", "0.871 V", "0.057 V", "1.389 V", "0.929 V"
+   "tt", "maximum", "0.386 V", "1.204 V", "0.065 V", "0.702 V", "0.596 V"
+   "tt", "centroid", "0.387 V", "1.108 V", "0.060 V", "0.870 V", "0.692 V"
+   "ss_cold", "maximum", "0.479 V", "1.370 V", "0.137 V", "0.438 V", "0.430 V"
+   "ss_cold", "centroid", "0.479 V", "1.286 V", "0.104 V", "0.577 V", "0.514 V"
+   "ss_hot", "maximum", "0.288 V", "1.067 V", "0.060 V", "0.855 V", "0.733 V"
+   "ss_hot", "centroid", "0.289 V", "0.951 V", "0.058 V", "1.045 V", "0.849 V"
+   "ff_cold", "maximum", "0.449 V", "1.292 V", "0.106 V", "0.627 V", "0.508 V"
+   "ff_cold", "centroid", "0.450 V", "1.211 V", "0.086 V", "0.775 V", "0.589 V"
+   "ff_hot", "maximum", "0.259 V", "0.986 V", "0.059 V", "1.040 V", "0.814 V"
+   "ff_hot", "centroid", "0.259 V", "0.873 V", "0.057 V", "1.240 V", "0.927 V"
 
 The group net stays at or below 0.5 V at every corner, with 21 mV to spare
-at ss, -40 °C, and M_F keeps at least 0.6 V of drain-source voltage where
+at ss, -40 °C, and M_F keeps at least 0.44 V of drain-source voltage where
 0.15 V is needed. ``make wta_op`` exits non-zero when either bound is missed
 in maximum mode. At schematic level, W/L of 10/10 gave 0.486 V and 5/20 gave
 0.535 V at ss, -40 °C, which is why M_S is wider than it is long.
