@@ -197,7 +197,7 @@ def test_committed_table_has_its_banner_and_five_corners():
 # layout plan against the schematic
 
 def test_plan_at_the_default_height_matches_the_schematic():
-    drawn = plan(70)
+    drawn = plan("[dict get $bias_decap::sizes height]")
     _, body = bias_decap.subckt_body((ROOT / "cells" / "bias_decap.spice").read_text())
     schematic = [" ".join(line.split()[4:]) for line in body]
     assert schematic == [f"w={drawn['width']:g} l={drawn['length']:g}"] * int(drawn["count"])
