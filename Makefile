@@ -1,4 +1,4 @@
-LEAVES := wta_element input_mirror
+LEAVES := photodiode input_mirror wta_element output_load group_sink merge_switch bias_reference bias_decap
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
 VENV := .venv
@@ -7,7 +7,7 @@ CONFIG := signoff/line_detector.toml
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop noise review test signoff clean
+.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop noise photodiode output_load group_sink merge_switch bias_reference bias_decap review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -17,10 +17,10 @@ $(PYTHON):
 
 layout: $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/rules.tcl layout/build.tcl
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/rules.tcl layout/build.tcl layout/strip.tcl layout/strip_gds.tcl
 	mkdir -p build
 	LEAVES=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/magic_$*.log 2>&1 || { cat build/magic_$*.log; exit 1; }
-	@test -s $@ -a -s build/lef/$*.lef -a -s build/mag/$*.mag || { echo "magic wrote no views of $*"; exit 1; }
+	@test -s $@ -a -s build/lef/$*.lef -a -s build/mag/$*.mag -a -s build/gds/$*_strip.gds || { echo "magic wrote no views of $*"; exit 1; }
 
 schematics: $(foreach leaf,$(LEAVES),build/spice/$(leaf).spice)
 
@@ -50,6 +50,24 @@ noise: $(PYTHON)
 
 mirror_loop: $(PYTHON) extracted
 	$(PYTHON) -m analysis.mirror --netlist build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv
+
+photodiode: $(PYTHON) extracted
+	$(PYTHON) -m analysis.photodiode
+
+output_load: $(PYTHON) extracted
+	$(PYTHON) -m analysis.output_load
+
+group_sink: $(PYTHON) extracted
+	$(PYTHON) -m analysis.group_sink
+
+merge_switch: $(PYTHON) extracted
+	$(PYTHON) -m analysis.merge_switch
+
+bias_reference: $(PYTHON) extracted
+	$(PYTHON) -m analysis.bias_reference
+
+bias_decap: $(PYTHON) extracted
+	$(PYTHON) -m analysis.bias_decap
 
 review:
 	mkdir -p build/review

@@ -145,9 +145,8 @@ $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl``, which
 writes the strip's GDS in a Magic session of its own, because Magic drops
 the ``xhigh_po`` implant (URPM, GDS 79/20) from a cell the second time it
 writes that cell's GDS in one session. ``signoff run
-signoff/wip_bias_reference.toml --only drc,lvs,pex,lef`` passed DRC, LVS,
-PEX and LEF on the cell and on the strip (2026-12-19), and ``signoff extract
-signoff/wip_bias_reference.toml bias_reference`` wrote the extracted netlist.
+signoff/line_detector.toml`` passed DRC, LVS, PEX and LEF on the cell and on
+the strip (2026-12-19), and ``make extracted`` wrote the extracted netlist.
 
 Characterisation
 ----------------

@@ -23,12 +23,15 @@ step of the order of work in which it will be, and the item stands in
        winner's ``d`` at or below the group net, M_F leaves saturation and
        three outputs read high.
      - M_S of ``wta_element`` is 12/8 µm, which holds the group net at
-       0.479 V at ss, -40 °C (at most 0.5 V), and M_F is 2/0.5 µm with at
-       least 0.6 V across it. The output mirror in ``pfet_01v8_lvt`` with
-       L of 0.35 µm or more comes with ``output_load``. Row 7 counts losers
-       above 0.3 V (``max_mode.loser_v``).
-     - Done: ``make wta_op`` on the extracted element at all five corners
-       (see WTA element). Open: the ``max_mode`` bench (step 4).
+       0.479 V at ss, -40 °C (at most 0.5 V). The output mirror of
+       ``output_load`` is ``pfet_01v8_lvt`` 4/1 µm, which leaves M_F
+       (2/0.5 µm) at least 0.44 V. An 8/0.5 µm lvt copy was dropped because
+       it leaks enough at ff and 125 °C to lift a loser to 0.43 V. Row 7
+       counts losers above 0.3 V (``max_mode.loser_v``).
+     - Done: ``make wta_op`` on the extracted element with the 4/1 µm diode
+       at all five corners (see WTA element), and ``make output_load`` (see
+       Output mirror and load), runs of 2026-12-19. Open: the ``max_mode``
+       bench (step 4).
    * - DR2
      - high
      - Row 3 sized for 95 % per sample passes 38 of 40 with probability 0.68,
@@ -38,11 +41,14 @@ step of the order of work in which it will be, and the item stands in
        2.57 % per pixel with a 0.3 mV drop and 3 % resolution. The Pelgrom
        coefficients are measured first (nfet_01v8 5.44 mV µm, pfet_01v8
        8.25 mV µm, pfet_01v8_lvt 14.2 mV µm). M_S of 96 µm² takes 0.99 %.
-       Star-connected switches and wide upper-metal tracks come with
-       ``merge_switch`` and the tiler.
-     - Done: ``make mismatch`` (see Threshold mismatch) and ``make hand``
-       with its tests. Open: the ``resolution`` bench (step 4), the switch
-       and track drops (steps 2 and 3).
+       Each ``merge_switch`` is 100/0.15 µm, connected as a star on the
+       middle group net, so the switches alone drop at most 0.133 mV at ss,
+       125 °C. Wide upper-metal tracks come with the tiler.
+     - Done: ``make mismatch`` (see Threshold mismatch), ``make hand`` with
+       its tests, and ``make merge_switch`` on the extracted switch, run of
+       2026-12-19 (0.173 mV with the switch's own wire resistance, from a
+       resistance extraction outside signoff). Open: the ``resolution``
+       bench (step 4) and the track drops (step 3).
    * - DR3
      - high
      - A plain diode-connected input mirror large enough for row 3 settles
@@ -51,11 +57,11 @@ step of the order of work in which it will be, and the item stands in
        0.42/10 µm ``pfet_01v8`` (pair sigma 1.35 % from the measured
        coefficient, 1.67 % per pixel with M_S), an ``nfet_01v8_lvt``
        follower of 4/0.5 µm biased from ``vbn``, and 80 fF on the input
-       node. The sizing study gives it a rise of 24 µs and a fall of 40 µs at
-       a 1 nA winner, against 57 µs to 101 µs for plain mirrors that match as
+       node. The sizing study gives it a rise of 24 µs and a fall of 38 µs at
+       a 1 nA winner, against 56 µs to 100 µs for plain mirrors that match as
        well.
      - Done: ``make mirror_study`` (sizing table) and ``make mirror_loop`` on
-       the extracted cell, whose least phase margin is 57.0° (ss, -40 °C,
+       the extracted cell, whose least phase margin is 57.3° (ss, -40 °C,
        100 nA) from 0.1 nA to 100 nA at all five corners, runs of
        2026-12-19 (see Input mirror). ``test_mirror.py`` checks the
        loop-gain method against a closed form. Open: row 4 itself, with the
@@ -67,9 +73,10 @@ step of the order of work in which it will be, and the item stands in
        hides it.
      - Photo region at most 10.7 µm wide, DRC on a strip of three abutted
        columns.
-     - Done for ``wta_element``: signoff's DRC and LVS run on
-       ``wta_element_strip``, three abutted columns. Open: ``photodiode``
-       and its strip (step 2).
+     - Done: ``photodiode`` has a photo region of 10.7 µm by 16 µm, and
+       signoff's DRC and LVS run on ``photodiode_strip`` and
+       ``wta_element_strip``, three abutted columns each. Open: the tile
+       (step 3).
    * - DR5
      - high
      - About 290 mismatch, corner and fault runs with long transients would
@@ -88,8 +95,8 @@ step of the order of work in which it will be, and the item stands in
        mirror reads 16.0 fA/√Hz at tt, 0.632 times sqrt(4qI).
      - Done: ``analysis/noise.py`` and ``test_mirror_noise.py`` in
        ``make test`` (both comparisons within 30 %), and the ``noise`` bench
-       of row 5 on the extracted cell, 15.5 fA/√Hz to 46.2 fA/√Hz over the
-       five corners against 60 in the signoff run of 2026-12-19.
+       of row 5 on the extracted cell, 15.5 fA/√Hz to 43.6 fA/√Hz over the
+       five corners against 60 (``signoff sim`` of each corner, 2026-12-19).
    * - DR7
      - medium
      - A limit of 0.0156 lies below equation 4's exact 0.015625, and 256
@@ -99,6 +106,23 @@ step of the order of work in which it will be, and the item stands in
        enumeration of the winner patterns (16/1024 for n = 20, k = 5).
      - Done: equation 4 and its enumeration in ``make hand`` and its
        tests. Open: the ``background`` bench (step 5).
+   * - DR8
+     - high
+     - A plain two-inverter buffer on ``out``. A spot centred at 10.5 ties
+       two elements of group 3 at 0.75 µA each, so both ``out`` nodes sit at
+       0.73 V to 0.78 V at ff and 125 °C, on the first inverter's threshold,
+       where it draws about 6 µA, and two such buffers bring the detector
+       above 30 µA.
+     - The first stage of the buffer in ``output_load`` is a Schmitt trigger
+       fed through one ``pfet_01v8`` 0.42/4 µm starving device on ``vsp``
+       (0.1 µA). The inverter after it runs from ``VDDD`` and ``VSSD``.
+     - Done: ``.venv/bin/python -m analysis.output_load`` on the extracted
+       cell at all five corners, run of 2026-12-19, with ``out`` ramped from
+       0 V to 1.8 V and back: at most 0.099 µA from ``VDD`` and ``VDDD``
+       together at rest, thresholds of 0.557 V to 0.712 V (up) and 0.377 V
+       to 0.456 V (down). While ``y`` switches during a slow ramp the
+       inverter draws up to 11.7 µA for 2.4 µs to 4.1 µs. Open: the
+       ``supply`` bench with the three spot positions (step 4).
    * - SR1
      - --
      - The outputs have no stated load. A pad or probe of 30 pF on an old
@@ -106,14 +130,22 @@ step of the order of work in which it will be, and the item stands in
        high resistance and 125 °C, so row 4 fails, and a 1 MΩ instrument
        holds a winner at 0.90 V, which never reads high. Benches with open
        outputs pass.
-     - The largest capacitive and resistive load on ``out`` is to be stated
-       with ``output_load``, or each output buffered with its current in the
-       supply budget, and every ``line_detector`` bench must load each
-       ``out`` with that load.
+     - Each output is buffered inside ``output_load``: ``out`` carries the
+       load and the buffer's gates alone, and a starved Schmitt trigger and
+       an inverter on ``VDDD`` and ``VSSD`` drive ``bit`` into 10 pF. Every
+       ``line_detector`` bench loads each ``bit`` with 10 pF.
      - Shown: ``make review`` (``analysis/review/output_load_fall.sp``, hh
        models at 125 °C) gives a load of 1.48 MΩ, the 78.5 µs fall and the
-       0.90 V winner. Open: ``output_load`` and the ``settle`` bench
-       (pending rows ``pitch_output_load`` and ``settle_time``).
+       0.90 V winner. Done: ``.venv/bin/python -m analysis.output_load`` on
+       the extracted cell at all five corners, run of 2026-12-19 (see Output
+       mirror and load): a load of 1.412 MΩ to 1.911 MΩ as ngspice
+       simulates it, and 1.123 MΩ to 2.257 MΩ with the model's temperature
+       coefficient of the body applied (ngspice drops it), a winner's
+       ``out`` of 1.581 V to 1.739 V at 1.5 µA on the corrected load, and
+       ``bit`` settled within 0.1 V of its rail 0.18 µs to 0.21 µs (rise)
+       and 0.54 µs to 0.67 µs (fall) after ``out`` crosses 0.9 V, into
+       10 pF. Open: the ``settle`` bench on the
+       tile (pending row ``settle_time``).
    * - SR2
      - --
      - Nothing shields the nanoampere circuits from the spot. The n+ drain

@@ -50,14 +50,11 @@ substrate tap under the ``VSS`` rail, and the gate poly runs down to a
 contact under the ``vbn`` rail.
 
 The cell is 17 µm by 10.9 µm. Signoff reports 185.3 µm² of drawn area and
-5.5 fF of wiring capacitance (``signoff run signoff/wip_group_sink.toml
---only drc,lvs,pex,lef``, 2026-12-19), and DRC, LVS, extraction and the LEF
-check pass on the cell and on ``group_sink_strip``, three sinks abutted with
-their own ``sink`` pins and one label for each rail. The layout was built
-with ``LEAVES=group_sink magic -dnull -noconsole -rcfile
-$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/build.tcl``, which
-writes the strip's GDS in a second Magic session, and the extracted netlist
-was written by ``signoff extract signoff/wip_group_sink.toml group_sink``.
+5.5 fF of wiring capacitance, and DRC, LVS, extraction and the LEF check pass
+on the cell and on ``group_sink_strip``, three sinks abutted with their own
+``sink`` pins and one label for each rail (``signoff run
+signoff/line_detector.toml``, 2026-12-19). ``make layout`` draws both, and
+``make extracted`` writes the extracted netlist.
 
 Size and mismatch
 -----------------

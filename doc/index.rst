@@ -4,8 +4,14 @@ azurine-spot reference manual
 .. toctree::
    :maxdepth: 1
 
-   wta_element
+   photodiode
    input_mirror
+   wta_element
+   output_load
+   group_sink
+   merge_switch
+   bias_reference
+   bias_decap
    supply
    mismatch
    design_review

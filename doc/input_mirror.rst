@@ -70,8 +70,7 @@ and the cascode at x = 12 µm to 13 µm. The sink's drain diffusion ends
 0.42 µm from the follower's source diffusion, and a longer sink is refused by
 the layout script, because the follower would have to move. The cell is
 17 µm by 18 µm. Signoff reports 306 µm² of drawn area and 40.2 fF of wiring
-capacitance (``signoff run signoff/wip_input_mirror.toml --only
-drc,lvs,pex,lef``, 2026-12-19). ``input_mirror_strip`` holds three abutted
+capacitance (``signoff run signoff/line_detector.toml``, 2026-12-19). ``input_mirror_strip`` holds three abutted
 copies with their own ``a`` and ``pd`` and one label for each rail, and
 signoff's DRC, LVS, extraction and LEF checks pass on it as on the lone cell
 in that run.
@@ -207,7 +206,7 @@ are those of the sizing study, and the table ``analysis/mirror_loop.csv``
 holds the run of ``.venv/bin/python -m analysis.mirror --netlist
 build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv`` (the
 recipe of ``make mirror_loop``) of 2026-12-19, on the netlist written by
-``signoff extract signoff/wip_input_mirror.toml input_mirror``.
+``signoff extract signoff/line_detector.toml input_mirror``.
 
 .. csv-table::
    :header-rows: 1

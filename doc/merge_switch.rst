@@ -64,8 +64,8 @@ to a bus that leaves at the left side up to the top edge, and the ``sb``
 columns run up to a bus along the top. A substrate tap lies under the
 ``VSS`` rail. The cell is 17 µm by 9.0 µm. Signoff reports 153 µm² of drawn
 area and 28.5 fF of wiring capacitance (``signoff run
-signoff/wip_merge_switch.toml --only drc,lvs,pex,lef``, 2026-12-19), and
-DRC, LVS, extraction and the LEF check pass on the cell and on
+signoff/line_detector.toml``, 2026-12-19), and DRC, LVS, extraction and the
+LEF check pass on the cell and on
 ``merge_switch_strip``, three switches abutted with their own ``sa`` and
 ``sb`` pins and one label for each rail.
 

@@ -66,8 +66,7 @@ centred in the pitch, so the regions of neighbouring columns are exactly
 clearance and the rail, which make the cell 17 µm by 19.85 µm. The deep
 n-well lies 9.85 µm above the n-well of ``input_mirror``, where 4.5 µm is
 needed. Signoff reports 337 µm² of drawn area and 26.3 fF of wiring
-capacitance (``signoff run signoff/wip_photodiode.toml --only
-drc,lvs,pex,lef``, 2026-12-19).
+capacitance (``signoff run signoff/line_detector.toml``, 2026-12-19).
 
 The height was chosen from the dark current of the kit's model. The table
 gives a bare ps2dn junction 10.7 µm wide at tt, with its area and perimeter,
@@ -101,7 +100,7 @@ Characterisation
 
 ``.venv/bin/python -m analysis.photodiode`` runs one ngspice deck per corner
 on ``build/extracted/photodiode.spice`` (written by ``signoff extract
-signoff/wip_photodiode.toml photodiode``) with the corner headers of
+signoff/line_detector.toml photodiode``) with the corner headers of
 ``analysis/kit.py``, and writes ``analysis/photodiode.csv``. The capacitance
 of ``pd`` to ``VSS`` is taken from an AC run at 1 MHz at each bias, and the
 dark current is the reverse current at 0.35 V less the header's gmin of 1e-15

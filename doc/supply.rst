@@ -2,25 +2,40 @@ Supply current budget
 =====================
 
 Specification row 2 allows 30 µA for the detector, the larger of centroid
-and maximum mode with a spot, ``ibias`` included. The table gives the budget
-of the architecture with the lines that have been measured replaced by the
-measurement. A measured line names its run, and every other line is still
-the architecture's estimate.
+and maximum mode with a spot, ``ibias`` included. Every line of the table
+below is now a measurement on an extracted leaf cell, taken at the corner
+where that line is largest, and the lines are added as if all of them peaked
+together. The sum therefore bounds the detector's current from above. The
+``supply`` bench of row 2 on the tile replaces it once the tile exists.
 
 .. csv-table::
    :header-rows: 1
 
-   "Branch", "Centroid mode", "Maximum mode", "Source"
-   "Group sinks, 5 x 1.5 µA", "7.5 µA", "7.5 µA, all through one winner", "estimate"
-   "Output copies", "5 x 1.5 µA = 7.5 µA", "one clipped output, at most VDD / R = 1.8 µA", "estimate"
-   "Bias reference and cascode bias", "2.0 µA", "2.0 µA", "estimate"
-   "Input mirrors at 10 nA, 20 x 0.226 µA", "4.5 µA", "4.5 µA", "``make mirror_loop`` on the extracted ``input_mirror``, worst corner (ff, 125 °C), 2026-12-19"
-   "Output buffers, first stages starved at 0.1 µA each, 20 x 0.1 µA", "2.0 µA", "2.0 µA", "estimate"
-   "Total", "23.5 µA", "17.8 µA", ""
+   "Branch", "Centroid mode", "Maximum mode", "Source (runs of 2026-12-19)"
+   "Group sinks, 5 x 1.498 µA", "7.49 µA", "7.49 µA, all through one winner", "``make group_sink``, ff, 125 °C, group net at 0.5 V"
+   "Output copies of the winners", "5 x 1.41 µA = 7.04 µA", "one clipped copy, 1.41 µA", "``make output_load``, ff, 125 °C, on the load with the model's temperature coefficient"
+   "Output copies of the losers", "15 x 0.036 µA = 0.54 µA", "19 x 0.036 µA = 0.68 µA", "``make output_load``, ff, 125 °C"
+   "Bias reference, 1.5 µA reference and 0.329 µA of its own", "1.83 µA", "1.83 µA", "``make bias_reference``, ff, 125 °C"
+   "Input mirrors at 10 nA, 20 x 0.229 µA", "4.58 µA", "4.58 µA", "``make mirror_loop``, ff, 125 °C"
+   "Output buffers at rest, 20 x 0.0995 µA", "1.99 µA", "1.99 µA", "``make output_load``, largest over ``out`` from 0 V to 1.8 V"
+   "Total", "23.5 µA", "18.0 µA", ""
+
+The group sink line carries the winners' output diodes too, because each
+diode passes its group's sink current. A winner's copy drives its ``out``
+into the load until it clips near VDD, so it carries ``out`` over the load
+and not the full 1.5 µA (1.03 µA at tt, 1.41 µA at ff and 125 °C). The
+losers' copies leak most at ff and 125 °C, where each lifts its ``out`` to
+50 mV. A buffer draws its 0.1 µA only while its ``out`` is high, so 20
+buffers at rest is the worst case and not the normal one.
 
 The input-mirror line holds the follower's bias and both mirrored copies of
-the pixel current, which the architecture counted apart (4.0 µA and 0.4 µA).
-Per cell it lies between 0.168 µA (ss, -40 °C) and 0.226 µA (ff, 125 °C) at
-10 nA. At 125 °C the photodiode estimate's dark current of about 3 nA is
-mirrored too and is included in that figure. The supply bench of row 2 will
-replace this table once the tile exists.
+the pixel current. Per cell it lies between 0.174 µA (ss, -40 °C) and
+0.229 µA (ff, 125 °C) at 10 nA. At 125 °C the drawn photodiode's dark
+current of 2.75 nA is mirrored too and is included in that figure.
+
+The table holds operating points only. While a buffer's Schmitt trigger
+switches on a slowly moving ``out``, its inverter draws up to 11.7 µA from
+``VDDD`` for 2.4 µs to 4.1 µs (``make output_load``). The supply bench must
+therefore place the spot that parks one ``out`` at a threshold (design review
+DR8) and show that the operating point it finds leaves the inverter's input
+at a rail. No run has shown that yet.
