@@ -3,16 +3,14 @@ import argparse
 import cmath
 import math
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from analysis.mismatch import SPICEINIT
 from analysis.hand import spice_lines
-from analysis.wta_op import corners, parse
+from analysis.kit import SimulationError, figures, run_deck
+from analysis.wta_op import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mirror"
@@ -45,13 +43,6 @@ SETTLE_START_S = 10e-6
 SETTLE_HOLD_S = 400e-6
 RISE_FRACTION = 0.9
 FALL_FRACTION = 1 / 9
-
-ERROR_WORDS = re.compile(r"^\s*error|singular matrix|timestep too small|no convergence|aborted|could not find", re.I)
-
-
-class SimulationError(RuntimeError):
-    pass
-
 
 @dataclass(frozen=True)
 class Candidate:
@@ -267,28 +258,6 @@ def bench_deck(corner, definitions, entries, gates, currents, low=SETTLE_LOW_A, 
     lines += [f"wrdata settle_{tag}.txt i(vout{tag})" for tag in tags]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", up, down
-
-
-def run_deck(folder, name, deck):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / name).write_text(deck)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=900)
-    output = done.stdout + "\n" + done.stderr
-    (folder / (name + ".out")).write_text(output)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice failed on {folder / name} (exit {done.returncode})")
-    for line in output.splitlines():
-        if ERROR_WORDS.search(line):
-            raise SimulationError(f"ngspice reported {line.strip()!r} in {folder / name}")
-    return done.stdout
-
-
-def figures(text, names):
-    try:
-        return parse(text, names)
-    except ValueError as error:
-        raise SimulationError(str(error)) from None
 
 
 def read_columns(path, count):
