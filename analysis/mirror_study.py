@@ -44,8 +44,8 @@ CANDIDATES = (
 
 CHOSEN = "f6s042x10c80"
 
-# follower sinks of the chosen mirror, each with the vbn diode it runs from; the first is the sink that the
-# loop and the supply were verified with, on the 2/1 diode that bias_reference had before
+# follower sinks of the chosen mirror, each with the vbn diode it runs from; the first is the sink with which
+# the loop and the supply were first measured, on the 2/1 diode that bias_reference had before
 SINKS = (
     ((0.42, 3.0), (2.0, 1.0)),
     ((0.42, 3.0), mirror.REFERENCE_DIODE),

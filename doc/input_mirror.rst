@@ -84,7 +84,7 @@ both were made 8/4 µm, because the ratio of a group sink to the diode had a
 sigma of 8.5 % over 40 Monte Carlo seeds. The longer diode puts ``vbn`` about
 40 mV lower (0.600 V at tt), which halves the current of the first 0.42/3 µm
 sink. The sink was therefore resized to keep the follower bias with which the
-loop and the supply had been verified. A wide sink of the diode's length
+loop and the supply had first been measured. A wide sink of the diode's length
 follows the diode over the corners better than a narrow one, since 0.42 µm
 devices have a threshold of their own.
 

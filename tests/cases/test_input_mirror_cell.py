@@ -64,11 +64,11 @@ def test_benches_make_vbn_from_one_diode():
 
 
 def test_sink_keeps_the_follower_bias(monkeypatch, tmp_path):
-    # the loop and the supply were verified with the first sink of the study, so the drawn one must stay
-    # within its follower bias at every corner and current
+    # the loop and the supply were first measured with the first sink of the study, so the drawn one must
+    # stay within its follower bias at every corner and current
     monkeypatch.setattr(mirror_study, "BUILD", tmp_path)
-    verified = mirror_study.SINKS[0]
-    reference, drawn = mirror_study.sink_study((verified, (chosen().bias, mirror.REFERENCE_DIODE)), jobs=3)
+    measured = mirror_study.SINKS[0]
+    reference, drawn = mirror_study.sink_study((measured, (chosen().bias, mirror.REFERENCE_DIODE)), jobs=3)
     assert reference["least"] <= drawn["least"] and drawn["largest"] <= reference["largest"], (reference, drawn)
 
 
