@@ -4,10 +4,11 @@ BASE_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/line_detector.toml
+CHARACTERISED := photodiode output_load group_sink merge_switch bias_reference bias_decap
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop noise photodiode output_load group_sink merge_switch bias_reference bias_decap review test signoff clean
+.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop noise $(CHARACTERISED) review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -51,23 +52,8 @@ noise: $(PYTHON)
 mirror_loop: $(PYTHON) extracted
 	$(PYTHON) -m analysis.mirror --netlist build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv
 
-photodiode: $(PYTHON) extracted
-	$(PYTHON) -m analysis.photodiode
-
-output_load: $(PYTHON) extracted
-	$(PYTHON) -m analysis.output_load
-
-group_sink: $(PYTHON) extracted
-	$(PYTHON) -m analysis.group_sink
-
-merge_switch: $(PYTHON) extracted
-	$(PYTHON) -m analysis.merge_switch
-
-bias_reference: $(PYTHON) extracted
-	$(PYTHON) -m analysis.bias_reference
-
-bias_decap: $(PYTHON) extracted
-	$(PYTHON) -m analysis.bias_decap
+$(CHARACTERISED): $(PYTHON) extracted
+	$(PYTHON) -m analysis.$@
 
 review:
 	mkdir -p build/review
