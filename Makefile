@@ -5,10 +5,12 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/line_detector.toml
 CHARACTERISED := photodiode output_load group_sink merge_switch bias_reference bias_decap
+TILES := line_detector n21_k5
+TILER := layout/tile.tcl layout/tile_dict.tcl layout/draw.tcl layout/rules.tcl $(foreach leaf,$(LEAVES),layout/$(leaf).tcl)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout schematics extracted hand mismatch wta_op mirror_study mirror_loop noise $(CHARACTERISED) review test signoff clean
+.PHONY: all layout tiles schematics extracted bench-tiler tracks hand mismatch wta_op mirror_study mirror_loop noise $(CHARACTERISED) review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -16,14 +18,25 @@ $(PYTHON):
 	$(BASE_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet numpy scipy matplotlib pytest
 
-layout: $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds)
+layout: $(foreach leaf,$(LEAVES),build/gds/$(leaf).gds) tiles
+
+tiles: $(foreach tile,$(TILES),build/gds/$(tile).gds)
+
+$(foreach tile,$(TILES),build/gds/$(tile).gds): build/gds/%.gds: config/%.tcl $(TILER)
+	mkdir -p build
+	TILE_CONFIG=$< magic -dnull -noconsole -rcfile $(MAGICRC) layout/tile.tcl > build/magic_$*.log 2>&1 || { cat build/magic_$*.log; exit 1; }
+	@test -s $@ -a -s build/lef/$*.lef -a -s build/tile/$*/$*.mag || { echo "magic wrote no views of $*"; exit 1; }
 
 build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/rules.tcl layout/build.tcl layout/strip.tcl layout/strip_gds.tcl
 	mkdir -p build
 	LEAVES=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/magic_$*.log 2>&1 || { cat build/magic_$*.log; exit 1; }
 	@test -s $@ -a -s build/lef/$*.lef -a -s build/mag/$*.mag -a -s build/gds/$*_strip.gds || { echo "magic wrote no views of $*"; exit 1; }
 
-schematics: $(foreach leaf,$(LEAVES),build/spice/$(leaf).spice)
+schematics: $(foreach leaf,$(LEAVES),build/spice/$(leaf).spice) $(foreach tile,$(TILES),build/spice/$(tile).spice)
+
+$(foreach tile,$(TILES),build/spice/$(tile).spice): build/spice/%.spice: config/%.tcl netlist/tile.tcl layout/tile_dict.tcl layout/output_load.tcl
+	mkdir -p build/spice
+	tclsh netlist/tile.tcl $< $@
 
 build/spice/%.spice: cells/%.spice
 	mkdir -p build/spice
@@ -36,6 +49,12 @@ hand: $(PYTHON)
 	mkdir -p build/analysis
 	$(PYTHON) -m analysis.hand > build/analysis/hand.txt
 	cat build/analysis/hand.txt
+
+bench-tiler:
+	tclsh layout/bench_tiler.tcl 20 40 80 160 320
+
+tracks: $(PYTHON) tiles
+	$(PYTHON) -m analysis.tracks
 
 mismatch: $(PYTHON)
 	$(PYTHON) -m analysis.mismatch

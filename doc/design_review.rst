@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows the findings of the review of the line detector
-architecture (DR1 to DR7) and the cases of its second review (SR1 and SR2).
+architecture (DR1 to DR7), of the review of the output buffer and the light
+shield (DR8 and DR9) and the cases of its second review (SR1 and SR2).
 Each row gives the failing case, the fix taken into the design, and the run
 or test that covers it. Where the part is not built yet, the row names the
 step of the order of work in which it will be, and the item stands in
@@ -43,12 +44,16 @@ step of the order of work in which it will be, and the item stands in
        8.25 mV µm, pfet_01v8_lvt 14.2 mV µm). M_S of 96 µm² takes 0.99 %.
        Each ``merge_switch`` is 100/0.15 µm, connected as a star on the
        middle group net, so the switches alone drop at most 0.133 mV at ss,
-       125 °C. Wide upper-metal tracks come with the tiler.
+       125 °C. The tiler draws each group net as a 1.8 µm metal3 track
+       with a metal4 twin, tapped through nine via1 and six via2 cuts.
      - Done: ``make mismatch`` (see Threshold mismatch), ``make hand`` with
        its tests, and ``make merge_switch`` on the extracted switch, run of
        2026-12-19 (0.173 mV with the switch's own wire resistance, from a
-       resistance extraction outside signoff). Open: the ``resolution``
-       bench (step 4) and the track drops (step 3).
+       resistance extraction outside signoff). ``make tracks`` on the built
+       tile, run of 2026-12-20 (see Line detector tile), gives at most
+       11.5 µV in centroid mode and 105 µV to 255 µV in maximum mode
+       between the winner and any other element, switches, tracks and vias
+       together. Open: the ``resolution`` bench (step 4).
    * - DR3
      - high
      - A plain diode-connected input mirror large enough for row 3 settles
@@ -75,8 +80,12 @@ step of the order of work in which it will be, and the item stands in
        columns.
      - Done: ``photodiode`` has a photo region of 10.7 µm by 16 µm, and
        signoff's DRC and LVS run on ``photodiode_strip`` and
-       ``wta_element_strip``, three abutted columns each. Open: the tile
-       (step 3).
+       ``wta_element_strip``, three abutted columns each, and on the tile
+       ``line_detector`` with its 22 abutted pixel and dummy columns
+       (``signoff run signoff/line_detector.toml``, 2026-12-20, see Line
+       detector tile). Tiles of n = 21, k = 5, of n = 2, k = 2 and of
+       n = 9, k = 8 passed the same DRC and LVS in a run outside CI on the
+       same day.
    * - DR5
      - high
      - About 290 mismatch, corner and fault runs with long transients would
@@ -123,6 +132,22 @@ step of the order of work in which it will be, and the item stands in
        to 0.456 V (down). While ``y`` switches during a slow ramp the
        inverter draws up to 11.7 µA for 2.4 µs to 4.1 µs. Open: the
        ``supply`` bench with the three spot positions (step 4).
+   * - DR9
+     - high
+     - A full metal5 shield with openings over the photodiodes covers about
+       91 % of a 70 µm tall, 561 µm wide tile, and the kit's m5.pd.1d allows
+       at most 76 % on a finished tile (metal1 to metal4 at most 60 %).
+     - The shield covers only the mirror and WTA rows of the pixel and dummy
+       columns. The periphery and the output row stay open, and DRC of the
+       tile runs the density rules.
+     - Done: signoff's DRC of ``line_detector`` with ``density = true``
+       (``signoff run signoff/line_detector.toml``, 2026-12-20) passes with
+       densities of 4.5 % (li1), 6.6 % (metal1), 9.4 % (metal2), 14.2 %
+       (metal3), 12.6 % (metal4) and 27.6 % (metal5), read from the density
+       deck's log. Small tiles have less periphery around the same shield
+       (metal5 at 16 % to 28 % for n = 2 to 21 in a run outside CI on the
+       same day). The rule script checks the shield over every mirror and
+       element (see Line detector tile).
    * - SR1
      - --
      - The outputs have no stated load. A pad or probe of 30 pF on an old
@@ -152,8 +177,13 @@ step of the order of work in which it will be, and the item stands in
        of M_S on ``a`` (3.48 µm² extracted) collects photocurrent, about
        2 % of a 10.7 µm by 17 µm photodiode's under equal light, and the
        benches inject current electrically.
-     - The tiler covers everything but the photodiodes with a grounded
-       upper-metal shield and keeps metal and fill off the photodiodes, and
-       the rule script checks both.
-     - Open: the tiler and the rule script (pending rows
-       ``tile:tiler:light_shield`` and ``tile:rules:light_shield``).
+     - The tiler covers the mirror and WTA rows of every pixel and dummy
+       column with metal5 tied to ``VSS`` and keeps all metal at least 1 µm
+       off the photo regions. The rule script checks both.
+     - Done: the tile ``line_detector`` (``make``, 2026-12-20) has its
+       shield from y = 22.94 µm to 56.94 µm over x = 187 µm to 561 µm, 1.85 µm
+       below the photo regions, and ``tclsh rules/check_tile.tcl`` reports
+       it clean. Its tests cover a shield missing over one element and metal
+       at 1 µm less one grid unit from a photo region. The shield adds about
+       4 fF from the mirror's MIM plate to ``VSS`` (10.9 fF against 6.9 fF of
+       wiring on the follower's gate node in signoff's extraction).

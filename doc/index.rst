@@ -12,6 +12,7 @@ azurine-spot reference manual
    merge_switch
    bias_reference
    bias_decap
+   tile
    supply
    mismatch
    design_review

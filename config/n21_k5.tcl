@@ -1,0 +1,1 @@
+n 21 k 5 pitch 17.0 sink_current 1.5e-6

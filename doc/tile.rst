@@ -1,0 +1,319 @@
+Line detector tile
+==================
+
+The tiler builds a whole detector from a dict of four keys. The default,
+``config/line_detector.tcl``, is ``n 20 k 5 pitch 17.0 sink_current
+1.5e-6``. ``layout/tile.tcl`` runs in Magic, draws every leaf with the
+dict's sizes, places the columns and draws the wiring, the group tracks, the
+light shield and the substrate ring. ``netlist/tile.tcl`` writes the
+schematic from the same dict and never reads the layout. ``make`` runs both:
+
+.. csv-table::
+   :header-rows: 1
+
+   "View", "Path", "Made by"
+   "layout, one ``.mag`` per cell", "``build/tile/line_detector/``", "``layout/tile.tcl``"
+   "GDS", "``build/gds/line_detector.gds``", "``layout/tile.tcl``"
+   "LEF", "``build/lef/line_detector.lef``", "``layout/tile.tcl``"
+   "schematic", "``build/spice/line_detector.spice``", "``netlist/tile.tcl``"
+
+Another tile is built from its own dict with ``TILE_CONFIG=path/NAME.tcl
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+layout/tile.tcl`` and ``tclsh netlist/tile.tcl path/NAME.tcl
+build/spice/NAME.spice``. The cell takes the file's name.
+
+Dict
+----
+
+``layout/tile_dict.tcl`` checks the dict for the tiler and the writer alike.
+A refused dict gives one line that names the key and the reason, for example
+``k: must be an integer from 2 to 8 and at most n (4), got 5``, and nothing
+is written. The tiler draws into a scratch folder and moves it into place
+only when every view is written, and the writer renames its output from a
+temporary file, so that a failed run leaves no partial view.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Key", "Meaning", "Accepted", "Reason for the bounds"
+   "``n``", "pixels", "integer, 2 to 400", "at 400 pixels the group tracks would drop about 0.3 mV"
+   "``k``", "groups", "integer, 2 to 8 and at most ``n``", "eight tracks fill the WTA row"
+   "``pitch``", "column pitch", "17.0 µm", "the leaves are drawn at this pitch only"
+   "``sink_current``", "reference and group-sink current", "1.49 µA to 1.65 µA", "``output_load::load_plan`` keeps 19 load strips, so the pixel column keeps its height"
+
+``n`` need not be a multiple of ``k``. The load length follows
+``sink_current`` within its span (l = 11.89 µm per strip at 1.5 µA). Only
+1.5 µA is characterised.
+
+Floorplan
+---------
+
+Every cell is one pitch wide, and the columns abut with no gap. From left to
+right the tile holds ``bias_decap``, ``bias_reference``, the ``k`` group
+sinks (``sink0`` to ``sink4``), the ``k - 1`` merge switches, a dummy
+column, the ``n`` pixel columns and a second dummy column. The default tile
+has 33 columns and is 561 µm wide inside its ring.
+
+A pixel column stacks four leaves. ``bias_decap`` fills the column's height,
+and the other periphery cells stand on the WTA row, so that their ``VSS``
+rail continues the pixel columns' ``VSS`` rail at the bottom of that row.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Row", "Leaf", "y (µm)"
+   "output", "``output_load``", "0 to 23.94"
+   "WTA", "``wta_element``, and ``group_sink``, ``merge_switch``, ``bias_reference`` in the periphery", "23.94 to 38.94"
+   "mirror", "``input_mirror``", "38.94 to 56.94"
+   "photodiode", "``photodiode``", "56.94 to 76.79"
+
+.. csv-table::
+   :header-rows: 1
+
+   "Columns (default tile)", "x (µm)", "Contents"
+   "0", "0 to 17", "``bias_decap``"
+   "1", "17 to 34", "``bias_reference`` (y = 23.94 µm to 60.74 µm)"
+   "2 to 6", "34 to 119", "``group_sink`` of groups 0 to 4"
+   "7 to 10", "119 to 187", "``merge_switch`` of groups 0, 1, 3 and 4"
+   "11", "187 to 204", "left dummy"
+   "12 to 31", "204 to 544", "pixels 0 to 19"
+   "32", "544 to 561", "right dummy"
+
+Rails and straps
+~~~~~~~~~~~~~~~~
+
+The leaves' metal2 rails join by abutment along each row. The rails that the
+pixel columns and the periphery share are carried over the periphery in
+metal2 and joined by five vertical metal3 straps in the first group-sink
+column (x = 34.8 µm, 36.4 µm, 38.0 µm, 39.6 µm and 41.2 µm), each with a via2
+on every rail of its own net and on no other.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Net", "Rails (y, µm)", "Joined by"
+   "``VSS``", "22.94 to 24.94 (output and WTA rows, and the periphery's rail), 49.54 to 50.54, 75.79 to 76.79", "abutment along the WTA row, strap at 41.2 µm, the shield's via stacks and the ring"
+   "``VSS`` of ``bias_decap``", "0 to 1", "a strap of its own at x = 25.5 µm under ``bias_reference`` to that cell's ``VSS`` rail"
+   "``VDD``", "14.79 to 15.19, 38.94 to 39.94, ``bias_reference`` 44.14 to 45.14", "strap at 36.4 µm"
+   "``vsp``", "14.19 to 14.59, ``bias_reference`` 40.34 to 40.74", "strap at 34.8 µm"
+   "``vbn``", "55.49 to 55.89, periphery 25.24 to 25.74, ``bias_decap`` 1.3 to 1.8", "strap at 38.0 µm"
+   "``vcasc``", "56.24 to 56.64, ``bias_reference`` 59.94 to 60.44", "strap at 39.6 µm"
+   "``VDDD``, ``VSSD``", "0.6 to 1.0, 0 to 0.4", "carried to column 2, where their pins are"
+
+The pixel rails stop 0.3 µm short of ``bias_reference``, whose own rails at
+other heights reach its edge. ``bias_decap`` has its ``VSS`` rail at the
+height of ``VSSD`` and ``VDDD``, so those two stop in column 2 and the
+decap's rail is carried only into column 1. Every ``VSS`` rail is joined in
+metal without the ring, which LVS showed to matter: with the ring removed
+and only the straps of the other nets, the mirror row's ``VSS`` rail reached
+the rest of ``VSS`` only through the substrate, and signoff's LVS failed
+(2026-12-20, before the ``VSS`` straps were added). ``vsn`` of
+``bias_reference`` is not used by any leaf and ends at the cell.
+
+Group tracks and taps
+~~~~~~~~~~~~~~~~~~~~~
+
+Each group net is a metal3 track over the WTA row, labelled ``sink0`` to
+``sink4``, with a metal4 track of the same outline above it. The band from
+3.06 µm to 14.56 µm above the row's bottom is split into ``k`` tracks with
+0.5 µm between them, so the default tracks are 1.8 µm wide, at y = 27.25 µm,
+29.55 µm, 31.85 µm, 34.15 µm and 36.45 µm. A track runs from its first tap to
+its last, 0.5 µm beyond each.
+
+The element of pixel ``i`` is tapped onto track ``i mod k``: a via1 of up to
+3 µm (nine cuts) on the element's ``sink`` pin, and above it a ``sink_tap``
+cell, a via2 and a via3 of six cuts each that join metal2, metal3 and metal4.
+Each group sink is tapped onto its own track, and each merge switch joins its
+group's track (side ``sa``) to the centre track ``sink2`` (side ``sb``), so
+the switches form a star on the centre group net. Where a pin ends below its
+track, a metal2 jumper carries it up to the tap, and the 1 µm ``sb`` pin is
+first lengthened upward by 2.8 µm in metal1 to take a via1 of seven cuts.
+
+The vias and the metal4 twins were added after the first track analysis
+(below), in which a via1 and a via2 of three and two cuts and metal3 tracks
+alone gave a drop of 449 µV at ss, 125 °C in maximum mode.
+
+Dummy columns
+~~~~~~~~~~~~~
+
+The dummy columns hold the same four leaves, so that the outer pixels see the
+same neighbours as the inner ones. Their photodiode cathode is tied to
+``VDD`` by a metal3 strap to the mirror's ``VDD`` rail, which holds the
+mirror's cascode off, and ``a`` and ``sink`` of their element are tied to
+``VSS`` by metal2 jumpers to the rail below. Their ``out`` and ``bit`` are
+left open, and they have no tap.
+
+Track drops
+~~~~~~~~~~~
+
+The winner's current flows along its track to the group sinks and, in
+maximum mode, through the merge switches. Any drop between the winner's
+source and the group net of another element acts as an offset between them,
+and the matching budget allows at most 0.3 mV between group nets.
+``make tracks`` (``analysis/tracks.py``) reads the tracks, their metal4
+twins and the taps from the built ``.mag``, takes the metal3 and metal4 sheet
+resistances and the via resistances with their temperature coefficients from
+the kit's models at each corner, and each switch's on-resistance from
+``analysis/merge_switch.csv`` with the vias of both its taps. It solves the
+network for a winner at every pixel. In centroid mode the winner's own group
+sink takes 1.5 µA, and the figure is the largest difference to another tap of
+its group. In maximum mode all five sinks take 1.5 µA each and the switches
+are closed, and the figure is the largest difference to any other tap. The
+via3 between a track and its twin is left out. The table
+``analysis/tracks.csv`` holds the run of 2026-12-20.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Corner", "Metal3 sheet", "Pixel tap vias", "Switch with its taps", "Centroid drop", "Maximum-mode drop"
+   "tt", "46.5 mΩ", "1.06 Ω", "14.95 Ω", "6.5 µV", "159 µV"
+   "ss, -40 °C", "40.3 mΩ", "2.08 Ω", "16.90 Ω", "7.4 µV", "176 µV"
+   "ss, 125 °C", "70.3 mΩ", "2.70 Ω", "23.51 Ω", "11.5 µV", "255 µV"
+   "ff, -40 °C", "30.8 mΩ", "0.46 Ω", "10.05 Ω", "4.0 µV", "105 µV"
+   "ff, 125 °C", "53.7 mΩ", "0.60 Ω", "18.41 Ω", "6.6 µV", "187 µV"
+
+The worst centroid winner is pixel 15 and the worst maximum-mode winner is
+pixel 19, the pixel farthest from the switches. The switch of its group
+carries four sink currents, and it and its taps make up about half of the
+maximum-mode drop. ``tests/cases/test_tracks.py`` checks the solver against a
+hand calculation of one winner on one track, with and without a twin, and a
+two-track star.
+
+Light shield and substrate ring
+-------------------------------
+
+A metal5 plate tied to ``VSS`` covers the mirror and WTA rows of every pixel
+and dummy column, from y = 22.94 µm to 56.94 µm and from x = 187 µm to
+561 µm, so that the nanoampere junctions of the mirror and the element (the
+n+ drain of M_S on ``a`` among them) see no light. Each column has two via
+stacks (via2 to via4) on the ``VSS`` rail at the bottom of the WTA row. The
+photodiode row, the output row and the periphery stay open. The shield ends
+1.85 µm below the photo regions, and no metal of the tile lies within 1 µm of
+a photo region.
+
+A closed ring of p+ tap, local interconnect and metal1, 0.8 µm wide and
+1.5 µm outside the columns, surrounds the whole tile. The three ``VSS`` rails
+of the right dummy column, and the rails of ``bias_decap`` and of the
+periphery at the left, end on via1 landings on the ring.
+
+Pins
+----
+
+.. csv-table::
+   :header-rows: 1
+
+   "Pin", "Layer", "Place"
+   "``bit0`` to ``bit19``", "metal1", "bottom of each pixel column's ``output_load``"
+   "``out0`` to ``out19``", "metal1", "left side of each ``output_load``"
+   "``ibias``", "metal1", "``bias_reference``, column 1"
+   "``vr``", "metal2", "the merge switches' rail"
+   "``VDD``", "metal2", "mirror-row ``VDD`` rail in column 2"
+   "``VSS``", "metal2", "WTA-row ``VSS`` rail in column 2"
+   "``VDDD``, ``VSSD``", "metal2", "their rails in column 2"
+
+Schematic
+---------
+
+``netlist/tile.tcl`` writes ``.subckt line_detector`` with the pins in the
+order ``bit0`` to ``bit19``, ``out0`` to ``out19``, ``ibias``, ``vr``,
+``VDD``, ``VSS``, ``VDDD``, ``VSSD``, and an instance of each leaf: four per
+pixel and dummy column, ``k`` group sinks, ``k - 1`` merge switches on the
+centre net, ``bias_reference`` and ``bias_decap``. The leaves are taken from
+``cells/`` by name, so that LVS compares the tile down to every device.
+Away from 1.5 µA the writer puts its own ``output_load`` with the new strip
+length ahead of the tile.
+
+Rule script
+-----------
+
+``tclsh rules/check_tile.tcl build/tile/line_detector/line_detector.mag``
+reads the built ``.mag`` files and checks what LVS cannot see. It prints one
+line per violation with the rule, the instances and the place, and exits
+with 1 on a violation and with 2 on a file it cannot read or parse.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Rule", "Checks"
+   "interleave", "every pixel column holds one tap, on track ``i mod k`` for the pixel in place ``i``, and each track is one labelled, unbroken metal3 shape"
+   "ring", "the p+ tap, local-interconnect and metal1 rings each close around every leaf"
+   "dummy", "a dummy column at both ends of the array, with no tap"
+   "abutment", "every leaf one pitch wide, on the pitch grid, no column missing, no overlap, each array column holding the four pixel leaves, and the leaves of a column meeting exactly"
+   "shield", "metal5 over every ``input_mirror`` and ``wta_element``"
+   "photo", "no metal over a photo region or within 1 µm of it"
+
+Sign-off
+--------
+
+``make`` also builds ``n21_k5`` from ``config/n21_k5.tcl`` (``n 21 k 5``,
+the 21-input case of the source paper), and both tiles are in signoff's cell
+list with ``density = true``. The run of ``signoff run
+signoff/line_detector.toml`` on 2026-12-20 gave:
+
+.. csv-table::
+   :header-rows: 1
+
+   "Figure", "``line_detector``", "``n21_k5``"
+   "size in the LEF", "565.6 µm by 81.39 µm", "582.6 µm by 81.39 µm"
+   "LVS", "1106 devices and 46 pins match", "1155 devices and 48 pins match"
+   "wiring capacitance", "4159 fF", "4330 fF"
+   "DRC (Magic full rules and KLayout with density)", "no violation", "no violation"
+   "LEF", "46 pins, no metal outside a pin or obstruction", "48 pins, the same"
+
+The density deck's log gives, for ``line_detector``, 4.5 % of li1, 6.6 % of
+metal1, 9.4 % of metal2, 14.2 % of metal3, 12.6 % of metal4 and 27.6 % of
+metal5, against limits of 60 % (li1 to metal4) and 76 % (metal5). In the same
+run's extraction each group net carries 261 fF to 350 fF of wiring (``sink2``
+the most, with the switches' ``sb`` sides), and the follower's gate node of
+a mirror carries 10.9 fF against 6.9 fF in the lone cell, because the
+shield lies over its MIM plate. ``a`` and ``pd`` of a pixel carry 4.8 fF and
+28.0 fF.
+
+Tiles of n = 2, k = 2, of n = 9, k = 8, of n = 6, k = 3 at 1.49 µA and of
+n = 7, k = 4 at 1.65 µA passed signoff's DRC with density and LVS in a run
+outside CI with their own configuration on 2026-12-20. The writer puts its
+own ``output_load`` in the last two, and LVS does not compare resistor
+bodies, so their strip length was not checked by LVS.
+
+Faults
+------
+
+.. csv-table::
+   :header-rows: 1
+
+   "Fault", "Patch", "Caught by"
+   "two group tracks shorted (``sink1`` and ``sink2`` over pixel 10)", "``tests/faults/sink_short.patch``", "``lvs``"
+   "substrate ring deleted", "``tests/faults/ring_deleted.patch``", "the rule script (ring)"
+   "pixels 3 and 4 swapped with their taps", "``tests/faults/interleave_swap.patch``", "the rule script (interleave)"
+
+The rule script also reports the shorted tracks, as a metal3 shape with two
+labels. The swap keeps every net's devices, so LVS passes it: ``signoff run
+--only lvs`` on a copy with the patch applied matched 1106 devices and 46
+ports (2026-12-20). Only the rule script sees that the column in place 3 is
+tapped onto ``sink4``. The shorted tracks also leave four winners in
+centroid mode, which the sweep bench of row 6 will show. With the ring
+deleted, DRC and LVS still pass (run of 2026-12-20 on a patched copy), so
+only the rule script sees it.
+
+Tiler run time
+--------------
+
+``make bench-tiler`` builds tiles of n = 20 to 320 with k = 5 in
+``build/bench-tiler`` and times each Magic run, leaves included. It is not run
+in CI. Run of 2026-12-20 on the 8-core build machine, one tile at a time:
+
+.. csv-table::
+   :header-rows: 1
+
+   "n", "Columns", "Seconds", "Milliseconds per column"
+   "20", "33", "1.81", "54.8"
+   "40", "53", "1.81", "34.2"
+   "80", "93", "3.96", "42.5"
+   "160", "173", "9.14", "52.8"
+   "320", "333", "30.06", "90.3"
+
+About 1.5 s is the fixed cost of drawing the leaves. Beyond n = 80 the time
+per column grows with n, so the build is worse than linear in the column
+count. A profiling run of the n = 320 tile on the same day spent 3.9 s on
+drawing, 7.7 s in ``gds write`` and 16.1 s in ``lef write``, so the growth
+comes from Magic's writers rather than from the tiler's own steps.

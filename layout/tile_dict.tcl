@@ -1,0 +1,151 @@
+if {![info exists ::rules::pitch]} {
+    source [file join [file dirname [file normalize [info script]]] rules.tcl]
+}
+
+namespace eval tile_dict {
+    variable keys {n k pitch sink_current}
+
+    # the group tracks drop 0.3 mV at about 400 pixels, and eight tracks fill the wta row
+    variable pixels {2 400}
+    variable groups {2 8}
+
+    # output_load::load_plan keeps 19 strips over this span, so the pixel column and the
+    # decap keep their heights and only the strip length follows the current
+    variable currents {1.49e-6 1.65e-6}
+}
+
+# a value as it may appear in a one-line message
+proc tile_dict::shown {value} {
+    if {$value eq ""} {
+        return {""}
+    }
+    set value [string map {\n \\n \r \\r \t \\t} $value]
+    if {[string length $value] > 40} {
+        set value "[string range $value 0 36]..."
+    }
+    return $value
+}
+
+proc tile_dict::integer {value} {
+    if {![regexp {^[0-9]+$} $value]} {
+        return {}
+    }
+
+    # drop leading zeros, because expr in Tcl 8.6 reads them as octal
+    set value [string trimleft $value 0]
+    expr {$value eq "" ? 0 : $value}
+}
+
+proc tile_dict::number {value} {
+    if {![regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        return {}
+    }
+    scan $value %g number
+    return $number
+}
+
+proc tile_dict::read {path} {
+    if {![file exists $path]} {
+        error "$path: no such file"
+    }
+    if {[file isdirectory $path]} {
+        error "$path: is a folder, not a file"
+    }
+    if {[catch {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+    } message]} {
+        error "$path: cannot be read ([shown $message])"
+    }
+
+    # comment lines
+    set body {}
+    foreach line [split $text \n] {
+        if {![string match #* [string trimleft $line]]} {
+            append body $line \n
+        }
+    }
+
+    if {![string is list $body]} {
+        error "$path: not a Tcl dict, the braces or quotes do not balance"
+    }
+    if {[llength $body] % 2} {
+        error "$path: not a Tcl dict, it holds [llength $body] words, an odd count"
+    }
+    if {"name" in [dict keys $body]} {
+        error "name: is taken from the file name, so it cannot be given in $path"
+    }
+    check [linsert $body 0 name [file rootname [file tail $path]]]
+}
+
+proc tile_dict::check {dict} {
+    variable keys
+    variable pixels
+    variable groups
+    variable currents
+
+    if {![string is list $dict] || [llength $dict] % 2} {
+        error "tile dict: not a Tcl dict ([shown $dict])"
+    }
+
+    # keys
+    set given {}
+    foreach {key value} $dict {
+        if {$key ni $keys && $key ne "name"} {
+            error "[shown $key]: unknown key, the keys are $keys"
+        }
+        if {[dict exists $given $key]} {
+            error "$key: given twice"
+        }
+        dict set given $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $given $key]} {
+            error "$key: missing"
+        }
+    }
+    set checked {}
+    if {[dict exists $given name]} {
+        set name [dict get $given name]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            error "name: must be a cell name of letters, digits and underscores, got [shown $name]"
+        }
+        dict set checked name $name
+    }
+
+    # pixels and groups
+    lassign $pixels low high
+    set value [dict get $given n]
+    set n [integer $value]
+    if {$n eq "" || $n < $low || $n > $high} {
+        error "n: must be an integer from $low to $high, got [shown $value]"
+    }
+    dict set checked n $n
+
+    lassign $groups low high
+    set value [dict get $given k]
+    set k [integer $value]
+    if {$k eq "" || $k < $low || $k > min($high, $n)} {
+        error "k: must be an integer from $low to $high and at most n ($n), got [shown $value]"
+    }
+    dict set checked k $k
+
+    # pitch and sink current
+    set value [dict get $given pitch]
+    set pitch [number $value]
+    if {$pitch eq "" || abs($pitch - $rules::pitch) > 1e-9} {
+        error "pitch: must be $rules::pitch um, the pitch the leaf cells are drawn at, got [shown $value]"
+    }
+    dict set checked pitch $value
+
+    lassign $currents low high
+    set value [dict get $given sink_current]
+    set current [number $value]
+    if {$current eq "" || $current < $low || $current > $high} {
+        error "sink_current: must be a number from $low to $high A, got [shown $value]"
+    }
+    dict set checked sink_current $value
+
+    return $checked
+}

@@ -1,0 +1,141 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root layout tile_dict.tcl]
+
+set default {n 20 k 5 pitch 17.0 sink_current 1.5e-6}
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] tile_dict_test.[pid]]
+file mkdir $scratch
+
+proc changed {args} {
+    dict replace $::default {*}$args
+}
+
+# the number of lines of a refusal and the word before its first colon
+proc refusal {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted: $message"
+    }
+    list [llength [split $message \n]] [string range $message 0 [string first : $message]-1]
+}
+
+proc config {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# accepted
+test default-config {the default config is read and named after its file} -body {
+    tile_dict::read [file join $root config line_detector.tcl]
+} -result {name line_detector n 20 k 5 pitch 17.0 sink_current 1.5e-6}
+
+test uneven-groups {n need not be a multiple of k} -body {
+    tile_dict::check [changed n 21]
+} -result {n 21 k 5 pitch 17.0 sink_current 1.5e-6}
+
+test comments {comment lines are skipped} -body {
+    tile_dict::read [config commented.tcl "# tile\nn 20 k 5\n  # sink\npitch 17 sink_current 1.5e-6\n"]
+} -result {name commented n 20 k 5 pitch 17 sink_current 1.5e-6}
+
+foreach {label changes} {
+    fewest-pixels {n 2 k 2}
+    most-pixels {n 400}
+    most-groups {k 8}
+    lowest-current {sink_current 1.49e-6}
+    highest-current {sink_current 1.65e-6}
+} {
+    test inside-$label "$changes is accepted" -body {
+        dict get [tile_dict::check [changed {*}$changes]] {*}[lindex $changes 0]
+    } -result [lindex $changes 1]
+}
+
+# missing and unknown keys
+foreach key {n k pitch sink_current} {
+    test missing-$key "a dict without $key is refused" -body {
+        refusal {tile_dict::check [dict remove $default $key]}
+    } -result [list 1 $key]
+}
+
+test unknown-key {an unknown key is refused by name} -body {
+    refusal {tile_dict::check [changed width 3]}
+} -result {1 width}
+
+test twice {a key given twice is refused} -body {
+    refusal {tile_dict::check [concat $default {k 4}]}
+} -result {1 k}
+
+test name-in-file {the file cannot set the name} -body {
+    refusal {tile_dict::read [config named.tcl "name other $default"]}
+} -result {1 name}
+
+# just outside each range
+foreach {label changes key} {
+    too-few-pixels {n 1} n
+    too-many-pixels {n 401} n
+    too-few-groups {k 1} k
+    too-many-groups {k 9} k
+    more-groups-than-pixels {n 3 k 4} k
+    pitch-low {pitch 16.99} pitch
+    pitch-high {pitch 17.01} pitch
+    current-low {sink_current 1.489e-6} sink_current
+    current-high {sink_current 1.651e-6} sink_current
+} {
+    test outside-$label "$changes is refused" -body {
+        refusal {tile_dict::check [changed {*}$changes]}
+    } -result [list 1 $key]
+}
+
+test k-message {the message gives the range and the value} -body {
+    tile_dict::check [changed k 21]
+} -returnCodes error -result {k: must be an integer from 2 to 8 and at most n (20), got 21}
+
+# garbled values
+foreach {label changes key} {
+    n-decimal {n 20.0} n
+    n-hex {n 0x14} n
+    n-exponent {n 1e1} n
+    n-negative {n -20} n
+    n-empty {n {}} n
+    k-word {k five} k
+    k-lines {k "5\n6"} k
+    pitch-unit {pitch 17um} pitch
+    pitch-nan {pitch NaN} pitch
+    pitch-hex {pitch 0x11} pitch
+    current-unit {sink_current 1.5uA} sink_current
+    current-list {sink_current {1.5e-6 2e-6}} sink_current
+} {
+    test garbled-$label "$changes is refused" -body {
+        refusal {tile_dict::check [changed {*}$changes]}
+    } -result [list 1 $key]
+}
+
+test leading-zeros {leading zeros are read as decimal} -body {
+    dict get [tile_dict::check [changed n 020 k 08]] n
+} -result 20
+
+# files that hold no dict
+test odd-words {an odd word count is refused, naming the file} -body {
+    set path [config odd.tcl "n 20 k 5 pitch 17.0 sink_current\n"]
+    refusal {tile_dict::read $path}
+} -result [list 1 [file join $scratch odd.tcl]]
+
+test unbalanced {unbalanced braces are refused, naming the file} -body {
+    set path [config braces.tcl "n 20 k \{5 pitch 17.0 sink_current 1.5e-6\n"]
+    refusal {tile_dict::read $path}
+} -result [list 1 [file join $scratch braces.tcl]]
+
+test missing-file {a missing file is refused, naming it} -body {
+    set path [file join $scratch absent.tcl]
+    refusal {tile_dict::read $path}
+} -result [list 1 [file join $scratch absent.tcl]]
+
+test folder {a folder is refused, naming it} -body {
+    refusal {tile_dict::read $scratch}
+} -result [list 1 $scratch]
+
+file delete -force $scratch
+cleanupTests
