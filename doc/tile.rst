@@ -36,7 +36,7 @@ temporary file, so that a failed run leaves no partial view.
    :header-rows: 1
 
    "Key", "Meaning", "Accepted", "Reason for the bounds"
-   "``n``", "pixels", "integer, 2 to 400", "at 400 pixels the group tracks would drop about 0.3 mV"
+   "``n``", "pixels", "integer, 2 to 400", "in centroid mode the group tracks drop about 0.2 mV at 400 pixels (see Track drops)"
    "``k``", "groups", "integer, 2 to 8 and at most ``n``", "eight tracks fill the WTA row"
    "``pitch``", "column pitch", "17.0 µm", "the leaves are drawn at this pitch only"
    "``sink_current``", "reference and group-sink current", "1.49 µA to 1.65 µA", "``output_load::load_plan`` keeps 19 load strips, so the pixel column keeps its height"
@@ -177,7 +177,25 @@ pixel 19, the pixel farthest from the switches. The switch of its group
 carries four sink currents, and it and its taps make up about half of the
 maximum-mode drop. ``tests/cases/test_tracks.py`` checks the solver against a
 hand calculation of one winner on one track, with and without a twin, and a
-two-track star.
+two-track star, and checks that the built tile holds 0.3 mV at every corner.
+
+Longer tiles do not hold the budget in maximum mode. The same analysis, run
+on tiles built with ``k = 5`` outside CI on 2026-12-20, gives at ss, 125 °C:
+
+.. csv-table::
+   :header-rows: 1
+
+   "n", "Centroid drop", "Maximum-mode drop"
+   "20", "11.5 µV", "255 µV"
+   "30", "16.5 µV", "280 µV"
+   "40", "21.5 µV", "305 µV"
+   "80", "41.4 µV", "405 µV"
+   "320", "161 µV", "1002 µV"
+
+Above about 35 pixels the star of ``k - 1`` switches at one end of the tracks
+would have to be widened or repeated along the array to hold 0.3 mV in
+maximum mode. The centroid drop grows with the track length alone and stays
+near 0.2 mV at the dict's limit of 400 pixels.
 
 Light shield and substrate ring
 -------------------------------

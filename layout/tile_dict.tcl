@@ -5,7 +5,8 @@ if {![info exists ::rules::pitch]} {
 namespace eval tile_dict {
     variable keys {n k pitch sink_current}
 
-    # the group tracks drop 0.3 mV at about 400 pixels, and eight tracks fill the wta row
+    # in centroid mode the group tracks drop about 0.2 mV at 400 pixels (ss, 125 C),
+    # and eight tracks fill the wta row
     variable pixels {2 400}
     variable groups {2 8}
 
