@@ -186,9 +186,7 @@ proc tile::stack {x y} {
 }
 
 proc tile::draw {config} {
-    variable stack
     variable height
-    variable pins
     variable strap_width
     variable strap_pitch
     set n [dict get $config n]
@@ -201,7 +199,8 @@ proc tile::draw {config} {
     load $name -silent
     set base $height(output_load)
     set mirror_base [expr {$base + $height(wta_element)}]
-    set column_top [expr {$mirror_base + $height(input_mirror) + $height(photodiode)}]
+    set diode_base [expr {$mirror_base + $height(input_mirror)}]
+    set column_top [expr {$diode_base + $height(photodiode)}]
     foreach leaf {group_sink merge_switch} {
         if {$base + $height($leaf) > $mirror_base - 3.0} {
             error "tile: $leaf reaches the input-mirror row"
@@ -237,24 +236,21 @@ proc tile::draw {config} {
 
     # group tracks and taps
     set tracks [tracks $config $base]
+    set centres [lmap track $tracks {snap [expr {([lindex $track 0] + [lindex $track 1]) / 2.0}]}]
     set ends {}
     for {set i 0} {$i < $n} {incr i} {
         set g [expr {$i % $k}]
-        set track_y [snap [expr {([lindex $tracks $g 0] + [lindex $tracks $g 1]) / 2.0}]]
         set x [expr {[slot $config $i] * $pitch}]
-        dict lappend ends $g [tap tap$i [at wta_element sink $x $base] $track_y]
+        dict lappend ends $g [tap tap$i [at wta_element sink $x $base] [lindex $centres $g]]
     }
     for {set g 0} {$g < $k} {incr g} {
-        set track_y [snap [expr {([lindex $tracks $g 0] + [lindex $tracks $g 1]) / 2.0}]]
-        dict lappend ends $g [tap tap_sink$g [at group_sink sink [expr {(2 + $g) * $pitch}] $base] $track_y]
+        dict lappend ends $g [tap tap_sink$g [at group_sink sink [expr {(2 + $g) * $pitch}] $base] [lindex $centres $g]]
     }
     set vr_clear [expr {[lindex [at merge_switch vr 0 $base] 3] + 0.25}]
-    set centre_y [snap [expr {([lindex $tracks $centre 0] + [lindex $tracks $centre 1]) / 2.0}]]
     foreach {g slot} $merges {
         set x [expr {$slot * $pitch}]
-        set track_y [snap [expr {([lindex $tracks $g 0] + [lindex $tracks $g 1]) / 2.0}]]
-        dict lappend ends $g [tap tap_merge${g}a [at merge_switch sa $x $base] $track_y $vr_clear]
-        dict lappend ends $centre [tap tap_merge${g}b [at merge_switch sb $x $base] $centre_y]
+        dict lappend ends $g [tap tap_merge${g}a [at merge_switch sa $x $base] [lindex $centres $g] $vr_clear]
+        dict lappend ends $centre [tap tap_merge${g}b [at merge_switch sb $x $base] [lindex $centres $centre]]
     }
     for {set g 0} {$g < $k} {incr g} {
         lassign [lindex $tracks $g] y1 y2
@@ -276,7 +272,7 @@ proc tile::draw {config} {
         vbn [at input_mirror vbn 0 $mirror_base] \
         vcasc [at input_mirror vcasc 0 $mirror_base] \
         VSS [at input_mirror VSS 0 $mirror_base] \
-        VSS [at photodiode VSS 0 [expr {$mirror_base + $height(input_mirror)}]]]
+        VSS [at photodiode VSS 0 $diode_base]]
     foreach {net rect} $carried {
         rail $rect [expr {$strap_x + 0.3}] $left
     }
@@ -344,7 +340,7 @@ proc tile::draw {config} {
     # light shield over the mirror and WTA rows, tied to the ground rail under it
     set vss_rect [at output_load VSS 0 0]
     set shield_y1 [lindex $vss_rect 1]
-    set shield_y2 [expr {$mirror_base + $height(input_mirror)}]
+    set shield_y2 $diode_base
     draw::rect m5 $left $shield_y1 $right $shield_y2
     for {set x $left} {$x < $right - 1e-6} {set x [expr {$x + $pitch}]} {
         foreach offset {3.0 12.0} {
@@ -358,7 +354,7 @@ proc tile::draw {config} {
     variable ring_width
     set ring_left [expr {-$ring_gap - $ring_width / 2.0}]
     set ring_right [expr {$right + $ring_gap + $ring_width / 2.0}]
-    foreach rect [list [at output_load VSS 0 0] [at input_mirror VSS 0 $mirror_base] [at photodiode VSS 0 [expr {$mirror_base + $height(input_mirror)}]]] {
+    foreach rect [list [at output_load VSS 0 0] [at input_mirror VSS 0 $mirror_base] [at photodiode VSS 0 $diode_base]] {
         lassign $rect - y1 - y2
         draw::rect m2 $right $y1 [expr {$ring_right + 0.3}] $y2
         via1 $ring_right [expr {($y1 + $y2) / 2.0}]
