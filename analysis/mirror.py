@@ -9,10 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from analysis.hand import spice_lines
-from analysis.kit import SimulationError, figures, run_deck
-from analysis.wta_op import corners
+from analysis.kit import ROOT, SimulationError, corners, figures, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mirror"
 SCHEMATIC = ROOT / "cells" / "input_mirror.spice"
 LOOP_CSV = ROOT / "analysis" / "mirror_loop.csv"

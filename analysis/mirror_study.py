@@ -8,11 +8,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from analysis import hand, mirror
+from analysis import hand, kit, mirror
 from analysis.hand import pixel_yield
-from analysis.wta_op import corners
+from analysis.kit import corners
 
-ROOT = mirror.ROOT
+ROOT = kit.ROOT
 STUDY_CSV = ROOT / "analysis" / "mirror_sizing.csv"
 BUILD = mirror.BUILD / "study"
 
@@ -73,8 +73,8 @@ def mismatch_deck(seed, candidates, current=MATCH_A):
 
 def ratios(seed, candidates):
     folder = BUILD / "mismatch" / f"seed{seed:02d}"
-    output = mirror.run_deck(folder, "match.sp", mismatch_deck(seed, candidates))
-    values = mirror.figures(output, [f"ratio{index}" for index in range(len(candidates))])
+    output = kit.run_deck(folder, "match.sp", mismatch_deck(seed, candidates))
+    values = kit.figures(output, [f"ratio{index}" for index in range(len(candidates))])
     return [values[f"ratio{index}"] / MATCH_A for index in range(len(candidates))]
 
 
@@ -87,18 +87,18 @@ def corner_run(corner, candidates, folder):
     entries = [(str(index), f"mirror_{candidate.name}") for index, candidate in enumerate(candidates)]
     gates = {str(index): gate_node(candidate) for index, candidate in enumerate(candidates)}
     deck, up, down = mirror.bench_deck(corner, definitions, entries, gates, HEADROOM_A)
-    output = mirror.run_deck(folder, "bench.sp", deck)
+    output = kit.run_deck(folder, "bench.sp", deck)
     names = [f"{kind}_{tag}_{index}" for tag, _ in entries for kind in ("x_v", "pd_v", "supply_a")
              for index in range(len(HEADROOM_A))]
     names += [f"out_a_{tag}_{index}" for tag, _ in entries for index in range(len(HEADROOM_A))]
     names += [f"winner_out_a_{tag}" for tag, _ in entries]
     names += [f"gate_{side}_v_{tag}" for tag, _ in entries for side in ("low", "high")]
-    values = mirror.figures(output, names)
+    values = kit.figures(output, names)
     results = []
     for tag, _ in entries:
         swing = values[f"gate_low_v_{tag}"] - values[f"gate_high_v_{tag}"]
         if swing <= 0:
-            raise mirror.SimulationError(f"{folder}: gate {tag} does not fall as the current rises")
+            raise kit.SimulationError(f"{folder}: gate {tag} does not fall as the current rises")
         try:
             result = mirror.settle_figures(folder, tag, up, down)
         except ValueError:
@@ -119,7 +119,7 @@ def loop_run(corner, candidates, folder):
     definitions = [mirror.broken_loop(mirror.subckt(candidate, f"mirror_{candidate.name}"),
                                       f"mirror_{candidate.name}") for candidate in candidates]
     entries = [(str(index), f"mirror_{candidate.name}", LOOP_WORST_A) for index, candidate in enumerate(candidates)]
-    output = mirror.run_deck(folder, "loop.sp", mirror.loop_deck(corner, definitions, entries))
+    output = kit.run_deck(folder, "loop.sp", mirror.loop_deck(corner, definitions, entries))
     return [mirror.loop_figures(output, folder, tag) for tag, _, _ in entries]
 
 
@@ -194,10 +194,10 @@ def sink_deck(corner, sinks=SINKS, currents=SINK_CURRENTS):
 
 def sink_run(corner, folder, sinks=SINKS, currents=SINK_CURRENTS):
     """Follower bias in A of every sink at every current, taken as the supply less the input and output currents."""
-    output = mirror.run_deck(folder, "sink.sp", sink_deck(corner, sinks, currents))
+    output = kit.run_deck(folder, "sink.sp", sink_deck(corner, sinks, currents))
     names = [f"{kind}_{index}_{point}" for index in range(len(sinks)) for point in range(len(currents))
              for kind in ("supply_a", "out_a")]
-    values = mirror.figures(output, names)
+    values = kit.figures(output, names)
     # the input stack carries what the output carries, dark current included
     return [[-values[f"supply_a_{index}_{point}"] - 2 * values[f"out_a_{index}_{point}"]
              for point in range(len(currents))] for index in range(len(sinks))]

@@ -4,11 +4,12 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from analysis.kit import SimulationError, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "mismatch"
@@ -30,9 +31,6 @@ DEVICES = {
     "pfet_01v8": ("p", SQUARES + ((4, 18),)),
     "pfet_01v8_lvt": ("p", SQUARES),
 }
-
-# the kit's own run-folder settings (libs.tech/combined/spinit)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 ERROR_WORDS = re.compile(r"error|singular|too small|no convergence|abort", re.I)
 VALUE_LINE = re.compile(r"^v\((\w+)\)\s*=\s*(\S+)$")
@@ -372,20 +370,14 @@ def parse_output(text, nodes, levels=LEVELS):
 
 
 def run_seed(seed, folder, pdk_root, pairs):
-    folder.mkdir(parents=True, exist_ok=True)
     deck, nodes = build_deck(seed, pdk_root, pairs)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "pairs.cir").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "pairs.cir"], cwd=folder,
-                          capture_output=True, text=True)
-    (folder / "pairs.out").write_text(done.stdout)
-    (folder / "pairs.err").write_text(done.stderr)
-    if done.returncode != 0:
-        raise MismatchError(f"ngspice failed for seed {seed} (exit {done.returncode}), see {folder}")
-    for line in (done.stdout + "\n" + done.stderr).splitlines():
-        if ERROR_WORDS.search(line):
-            raise MismatchError(f"ngspice reported {line.strip()!r} for seed {seed}, see {folder}")
-    return parse_output(done.stdout, nodes)
+    # these decks hold no photodiode, whose "IKR too small" warning the kit's error words must let pass,
+    # so the study keeps its own wider words
+    try:
+        output = run_deck(folder, "pairs.cir", deck, errors=ERROR_WORDS)
+    except SimulationError as error:
+        raise MismatchError(f"seed {seed}: {error}") from None
+    return parse_output(output, nodes)
 
 
 def gate_voltages(table, pairs):

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from analysis import mirror
-from analysis.mirror import SimulationError
-from analysis.wta_op import corners
+from analysis import kit, mirror
+from analysis.kit import SimulationError, corners
 
-ROOT = mirror.ROOT
+ROOT = kit.ROOT
 BUILD = ROOT / "build" / "noise"
 
 CHARGE = 1.602176634e-19
@@ -33,10 +31,6 @@ DEVICE = "sky130_fd_pr__pfet_01v8"
 WEAK_A = (0.5e-12, 1e-12, 2e-12, 5e-12)
 
 
-def models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
 def spot_lines(frequency=SPOT_HZ):
     # the decade sweep reaches 1 kHz only within rounding, so the point is searched for and its frequency printed
     return ["let k = 0",
@@ -51,11 +45,7 @@ def spot_lines(frequency=SPOT_HZ):
 
 def device_deck(corner, current=CURRENT_A):
     """One stack, diode-connected and fed from ifeed, so inoise is its own drain current noise."""
-    lines = [f"* one mirror stack at {corner['name']}",
-             f".lib {models()} {corner['process']}",
-             f".temp {corner['temp']}",
-             ".option gmin=1e-15",
-             f"vdd VDD 0 {corner['vdd']}"]
+    lines = kit.header(corner, "one mirror stack") + [f"vdd VDD 0 {corner['vdd']}"]
     lines += mirror.pfet_stack("M", "d", "d", STACK, WIDTH_UM, LENGTH_UM)
     lines.append(f"ifeed d 0 dc {current:g} ac 1")
 
@@ -108,7 +98,7 @@ def mirror_deck(corner, cell_text, current=CURRENT_A):
 # figures
 
 def positive(output, names, frequency=SPOT_HZ):
-    values = mirror.figures(output, ["spot_hz"] + names)
+    values = kit.figures(output, ["spot_hz"] + names)
     if abs(values["spot_hz"] / frequency - 1) > 1e-6:
         raise SimulationError(f"the sweep holds no point at {frequency:g} Hz (nearest {values['spot_hz']:g} Hz)")
     bad = [name for name in names if values[name] <= 0]
@@ -162,12 +152,12 @@ def mirror_figures(output):
 
 
 def device_point(corner, folder, current=CURRENT_A):
-    output = mirror.run_deck(folder, "device.sp", device_deck(corner, current))
+    output = kit.run_deck(folder, "device.sp", device_deck(corner, current))
     return device_figures(output, corner["temp"], current)
 
 
 def mirror_point(corner, cell_text, folder, current=CURRENT_A):
-    output = mirror.run_deck(folder, "mirror.sp", mirror_deck(corner, cell_text, current))
+    output = kit.run_deck(folder, "mirror.sp", mirror_deck(corner, cell_text, current))
     return mirror_figures(output)
 
 

@@ -1,22 +1,11 @@
 import argparse
 from concurrent.futures import ThreadPoolExecutor
-import math
-import os
-import re
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
-from analysis.mismatch import SPICEINIT
+from analysis.kit import ROOT, corners, figures, header, run_deck
 
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "line_detector.limits.toml"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
-DECK = """* wta_element operating points at {corner}
-.lib {models} {process}
-.temp {temp}
+DECK = """{header}
 .include {netlist}
 vdd vdd 0 {vdd}
 
@@ -48,32 +37,6 @@ echo "headroom_v = $&headroom"
 """
 
 
-def corners(path=LIMITS):
-    table = tomllib.loads(Path(path).read_text())
-    found = {entry["name"]: entry for entry in table.get("corner", [])}
-    if not found:
-        raise ValueError(f"{path}: no corners")
-    return found
-
-
-def parse(text, names):
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match and match[1] in names:
-            try:
-                values[match[1]] = float(match[2])
-            except ValueError:
-                raise ValueError(f"ngspice printed {line.strip()!r}, not a number") from None
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise ValueError(f"ngspice printed no {', '.join(missing)}")
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        raise ValueError(f"ngspice printed a non-finite {', '.join(bad)}")
-    return values
-
-
 NAMES = ("sink_v", "winner_a_v", "loser_a_v", "mf_margin_v", "headroom_v")
 SINK_MAX_V = 0.5
 MF_MARGIN_MIN_V = 0.15
@@ -89,17 +52,10 @@ def problems(values):
 
 
 def simulate(corner, netlist, winner, loser, sink, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    deck = DECK.format(corner=corner["name"], models=models, process=corner["process"], temp=corner["temp"],
-                       vdd=corner["vdd"], netlist=Path(netlist).resolve(), winner=winner, loser=loser, sink=sink)
-    path = folder / f"{corner['name']}_{winner}_{sink}.sp"
-    path.write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    if run.returncode != 0:
-        raise RuntimeError(f"ngspice failed on {path}: {run.stderr[-400:]}")
-    return parse(run.stdout, NAMES)
+    deck = DECK.format(header="\n".join(header(corner, "wta_element operating points")), vdd=corner["vdd"],
+                       netlist=Path(netlist).resolve(), winner=winner, loser=loser, sink=sink)
+    output = run_deck(folder, f"{corner['name']}_{winner}_{sink}.sp", deck)
+    return figures(output, NAMES)
 
 
 def main(argv=None):

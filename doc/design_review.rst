@@ -30,9 +30,9 @@ step of the order of work in which it will be, and the item stands in
        it leaks enough at ff and 125 °C to lift a loser to 0.43 V. Row 7
        counts losers above 0.3 V (``max_mode.loser_v``).
      - Done: ``make wta_op`` on the extracted element with the 4/1 µm diode
-       at all five corners (see WTA element), and ``make output_load`` (see
-       Output mirror and load), runs of 2026-12-19. Open: the ``max_mode``
-       bench (step 4).
+       at all five corners (see WTA element), run of 2026-12-20, and
+       ``make output_load`` (see Output mirror and load), run of
+       2026-12-19. Open: the ``max_mode`` bench (step 4).
    * - DR2
      - high
      - Row 3 sized for 95 % per sample passes 38 of 40 with probability 0.68,

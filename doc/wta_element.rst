@@ -55,7 +55,11 @@ Operating points
 a 4/1 ``pfet_01v8_lvt`` diode (the output diode of ``output_load``) and sinks
 7.5 µA (maximum mode, all five sinks through one winner) or 1.5 µA (centroid
 mode) from the group net. The table gives the figures of that run on
-2026-12-19.
+2026-12-20, with the corner headers that follow signoff's resistor and
+capacitor corners. The run of 2026-12-19 with the kit's typical resistors and
+capacitors gave the same figures except the loser's ``a`` at ss, -40 °C,
+which was 0.8 mV (maximum mode) and 0.5 mV (centroid mode) higher, so that
+it rounded to 1 mV more.
 
 .. csv-table::
    :header-rows: 1
@@ -63,8 +67,8 @@ mode) from the group net. The table gives the figures of that run on
    "Corner", "Mode", "Group net", "Winner ``a``", "Loser ``a``", "d - group", "VDD - ``a``"
    "tt", "maximum", "0.386 V", "1.204 V", "0.065 V", "0.702 V", "0.596 V"
    "tt", "centroid", "0.387 V", "1.108 V", "0.060 V", "0.870 V", "0.692 V"
-   "ss_cold", "maximum", "0.479 V", "1.370 V", "0.137 V", "0.438 V", "0.430 V"
-   "ss_cold", "centroid", "0.479 V", "1.286 V", "0.104 V", "0.577 V", "0.514 V"
+   "ss_cold", "maximum", "0.479 V", "1.370 V", "0.136 V", "0.438 V", "0.430 V"
+   "ss_cold", "centroid", "0.479 V", "1.286 V", "0.103 V", "0.577 V", "0.514 V"
    "ss_hot", "maximum", "0.288 V", "1.067 V", "0.060 V", "0.855 V", "0.733 V"
    "ss_hot", "centroid", "0.289 V", "0.951 V", "0.058 V", "1.045 V", "0.849 V"
    "ff_cold", "maximum", "0.449 V", "1.292 V", "0.106 V", "0.627 V", "0.508 V"

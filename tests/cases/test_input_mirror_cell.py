@@ -79,7 +79,7 @@ def test_chosen_candidate_is_in_the_table():
 def test_small_step_settles_as_the_loop_gain_predicts(tmp_path):
     # a 10 % step at 1 nA stays linear, and with about 70 degrees of margin the closed loop is close to one pole
     # at the unity-gain frequency, so the settling chain of the study is held against the loop run
-    from analysis.wta_op import corners
+    from analysis.kit import corners
 
     corner = corners()["tt"]
     text = CELL.read_text()
@@ -98,7 +98,7 @@ def test_extracted_loop_keeps_its_margin_at_every_corner(tmp_path):
     # 100 nA is where the margin is least; the run of make mirror_loop covers the other currents
     from concurrent.futures import ThreadPoolExecutor
 
-    from analysis.wta_op import corners
+    from analysis.kit import corners
 
     netlist = ROOT / "build" / "extracted" / "input_mirror.spice"
     assert netlist.is_file(), "make extracted writes the netlist"

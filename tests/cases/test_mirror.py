@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import hand, mirror, mirror_study  # noqa: E402
 from analysis.mirror import Candidate, SimulationError  # noqa: E402
-from analysis.wta_op import corners  # noqa: E402
+from analysis.kit import corners  # noqa: E402
 
 LVT_WIDE = ("nfet_01v8_lvt", 4.0, 0.5)
 

@@ -7,40 +7,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from analysis import hand, wta_op  # noqa: E402
-
-GOOD = """Circuit: wta
-sink_v = 0.38
-winner_a_v = 1.2
-loser_a_v = 0.06
-mf_margin_v = 0.89
-headroom_v = 0.6
-"""
+from analysis import hand, kit, wta_op  # noqa: E402
 
 
 def values(**changes):
-    result = wta_op.parse(GOOD, wta_op.NAMES)
+    result = {"sink_v": 0.38, "winner_a_v": 1.2, "loser_a_v": 0.06, "mf_margin_v": 0.89, "headroom_v": 0.6}
     result.update(changes)
     return result
-
-
-def test_parse_reads_every_figure():
-    assert wta_op.parse(GOOD, wta_op.NAMES)["mf_margin_v"] == pytest.approx(0.89)
-
-
-def test_parse_refuses_a_missing_figure():
-    with pytest.raises(ValueError, match="headroom_v"):
-        wta_op.parse(GOOD.replace("headroom_v = 0.6\n", ""), wta_op.NAMES)
-
-
-def test_parse_refuses_a_garbled_figure():
-    with pytest.raises(ValueError, match="not a number"):
-        wta_op.parse(GOOD.replace("= 0.38", "= v(sink)"), wta_op.NAMES)
-
-
-def test_parse_refuses_nan():
-    with pytest.raises(ValueError, match="non-finite"):
-        wta_op.parse(GOOD.replace("= 0.38", "= nan"), wta_op.NAMES)
 
 
 def test_group_net_just_inside_and_past_its_limit():
@@ -53,13 +26,6 @@ def test_mf_margin_just_inside_and_past_its_limit():
     assert "M_F" in wta_op.problems(values(mf_margin_v=0.1499))[0]
 
 
-def test_corners_of_a_file_without_corners_are_refused(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('kind = "analog"\n')
-    with pytest.raises(ValueError, match="no corners"):
-        wta_op.corners(path)
-
-
 def test_missing_netlist_stops_the_study(tmp_path):
     with pytest.raises(SystemExit, match="missing"):
         wta_op.main(["--netlist", str(tmp_path / "none.spice")])
@@ -67,7 +33,7 @@ def test_missing_netlist_stops_the_study(tmp_path):
 
 def test_group_net_moves_one_decade_as_weak_inversion_predicts(tmp_path):
     # second source: a decade of M_S current moves the group net by ln(10) / (gm/ID)
-    corner = wta_op.corners()["tt"]
+    corner = kit.corners()["tt"]
     netlist = ROOT / "cells" / "wta_element.spice"
     low = wta_op.simulate(corner, netlist, 1e-9, 0.8e-9, 1.5e-6, tmp_path)
     high = wta_op.simulate(corner, netlist, 10e-9, 8e-9, 1.5e-6, tmp_path)
