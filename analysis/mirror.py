@@ -2,12 +2,12 @@
 import argparse
 import cmath
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from analysis import kit
 from analysis.hand import spice_lines
 from analysis.kit import ROOT, SimulationError, corners, figures, run_deck
 
@@ -140,17 +140,13 @@ def broken_loop(text, name="input_mirror"):
 # decks
 
 def header(corner, title):
-    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return [f"* {title} at {corner['name']}",
-            f".lib {models} {corner['process']}",
-            f".temp {corner['temp']}",
-            ".option gmin=1e-15",
-            f"vdd VDD 0 {corner['vdd']}",
-            # vcasc holds pd at PD_V at 10 nA through a replica of the cascode
-            f"vpdref pdref 0 {PD_V}",
-            "ireplica VDD vcref 10n",
-            "xreplica vcref vcref pdref 0 sky130_fd_pr__nfet_01v8 w=1 l=1",
-            "evcasc vcasc 0 vcref 0 1"]
+    return kit.header(corner, title) + [
+        f"vdd VDD 0 {corner['vdd']}",
+        # vcasc holds pd at PD_V at 10 nA through a replica of the cascode
+        f"vpdref pdref 0 {PD_V}",
+        "ireplica VDD vcref 10n",
+        "xreplica vcref vcref pdref 0 sky130_fd_pr__nfet_01v8 w=1 l=1",
+        "evcasc vcasc 0 vcref 0 1"]
 
 
 def instance(tag, name, vdd, current, opened=False, diode=REFERENCE_DIODE):

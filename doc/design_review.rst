@@ -66,9 +66,10 @@ step of the order of work in which it will be, and the item stands in
        a 1 nA winner, against 56 µs to 100 µs for plain mirrors that match as
        well.
      - Done: ``make mirror_study`` (sizing table) and ``make mirror_loop`` on
-       the extracted cell, whose least phase margin is 57.3° (ss, -40 °C,
+       the extracted cell, whose least phase margin is 54.5° (ff, -40 °C,
        100 nA) from 0.1 nA to 100 nA at all five corners, runs of
-       2026-12-19 (see Input mirror). ``test_mirror.py`` checks the
+       2026-12-20 with the corner headers that follow signoff's resistor
+       and capacitor corners (see Input mirror). ``test_mirror.py`` checks the
        loop-gain method against a closed form. Open: row 4 itself, with the
        ``settle`` bench on the tile (step 4).
    * - DR4

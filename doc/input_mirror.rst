@@ -91,7 +91,8 @@ devices have a threshold of their own.
 ``.venv/bin/python -m analysis.mirror_study --sinks`` puts each sink into the
 chosen mirror at schematic level, with its loop closed, and reads the
 follower bias as the supply less the input and output currents. The run of
-2026-12-19 gives, in nA:
+2026-12-19 gives, in nA, and the run of 2026-12-20, with the corner headers
+that follow signoff's resistor and capacitor corners, gives the same figures:
 
 .. csv-table::
    :header-rows: 1
@@ -147,9 +148,14 @@ ss, -40 °C and ff, 125 °C, and the supply is that of the cell at 12 nA and
 tt, with the mirrored current included.
 
 The rows below are those of the run of ``.venv/bin/python -m
-analysis.mirror_study`` (the recipe of ``make mirror_study``) of 2026-12-19.
-"p" is a plain mirror, "f" a follower-driven one, "n" a native follower, and
-"c" the capacitor on ``x``.
+analysis.mirror_study --jobs 3`` (the recipe of ``make mirror_study`` on
+three jobs) of 2026-12-20, after the corner headers followed signoff's
+resistor and capacitor corners. The table is the same, digit for digit, as
+that of the run of 2026-12-19 with the kit's typical resistors and
+capacitors at every corner, because the candidates hold no kit resistor and
+their capacitor on ``x`` is an ideal capacitor, not the MIM device. "p" is a
+plain mirror, "f" a follower-driven one, "n" a native follower, and "c" the
+capacitor on ``x``.
 
 .. csv-table::
    :header-rows: 1
@@ -190,7 +196,9 @@ the per-pixel sigma of the drawn mirror with M_S, 1.67 %, which passes 38 of
 40 samples with a probability that rounds to 1.000000. The drawn cell uses a
 6.2 µm by 6.2 µm MIM capacitor, which the kit
 models as 80.6 fF at the typical corner (2 fF/µm² over the drawn side plus
-0.15 µm).
+0.15 µm). By the same rule with the kit's low and high ``sw_cap_mim_ca`` and
+``sw_cap_mim_dw`` it is about 70 fF at the low and 93 fF at the high
+capacitor corner, which ff and ss take in signoff's corners.
 
 Loop stability
 --------------
@@ -204,9 +212,12 @@ unity crossing and the least is reported. A step of 10 % of the input current
 gives the overshoot and the time to settle within 2 %. The bench conditions
 are those of the sizing study, and the table ``analysis/mirror_loop.csv``
 holds the run of ``.venv/bin/python -m analysis.mirror --netlist
-build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv`` (the
-recipe of ``make mirror_loop``) of 2026-12-19, on the netlist written by
-``signoff extract signoff/line_detector.toml input_mirror``.
+build/extracted/input_mirror.spice --csv analysis/mirror_loop.csv --jobs 3``
+(the recipe of ``make mirror_loop`` on three jobs) of 2026-12-20, after the
+corner headers followed signoff's resistor and capacitor corners, on the
+netlist written by ``signoff extract signoff/line_detector.toml
+input_mirror``. The MIM capacitor on ``x`` therefore moves with the corner,
+as in signoff's benches.
 
 .. csv-table::
    :header-rows: 1
@@ -216,25 +227,29 @@ recipe of ``make mirror_loop``) of 2026-12-19, on the netlist written by
    "tt", "1 nA", "69.9°", "21 kHz", "0.4 %", "17.2 µs"
    "tt", "10 nA", "64.7°", "119 kHz", "3.3 %", "4.4 µs"
    "tt", "100 nA", "58.4°", "408 kHz", "9.8 %", "1.5 µs"
-   "ss, -40 °C", "0.1 nA", "74.0°", "3.1 kHz", "0.0 %", "144 µs"
-   "ss, -40 °C", "1 nA", "66.3°", "25 kHz", "2.0 %", "13.4 µs"
-   "ss, -40 °C", "10 nA", "63.2°", "125 kHz", "4.4 %", "4.4 µs"
-   "ss, -40 °C", "100 nA", "57.3°", "435 kHz", "11.1 %", "1.4 µs"
-   "ss, 125 °C", "0.1 nA", "69.6°", "42 kHz", "3.8 %", "11.2 µs"
-   "ss, 125 °C", "1 nA", "69.0°", "52 kHz", "0.6 %", "7.4 µs"
-   "ss, 125 °C", "10 nA", "65.8°", "115 kHz", "2.5 %", "4.4 µs"
-   "ss, 125 °C", "100 nA", "58.9°", "336 kHz", "9.2 %", "1.8 µs"
-   "ff, -40 °C", "0.1 nA", "76.1°", "3.0 kHz", "0.0 %", "151 µs"
-   "ff, -40 °C", "1 nA", "67.1°", "27 kHz", "1.6 %", "12.3 µs"
-   "ff, -40 °C", "10 nA", "63.3°", "147 kHz", "4.3 %", "3.7 µs"
-   "ff, -40 °C", "100 nA", "58.1°", "497 kHz", "10.0 %", "1.2 µs"
-   "ff, 125 °C", "0.1 nA", "70.1°", "43 kHz", "3.2 %", "11.2 µs"
-   "ff, 125 °C", "1 nA", "69.3°", "53 kHz", "0.5 %", "7.1 µs"
-   "ff, 125 °C", "10 nA", "66.0°", "123 kHz", "2.3 %", "4.0 µs"
-   "ff, 125 °C", "100 nA", "59.1°", "374 kHz", "9.0 %", "1.6 µs"
+   "ss, -40 °C", "0.1 nA", "75.8°", "2.7 kHz", "0.0 %", "169 µs"
+   "ss, -40 °C", "1 nA", "68.8°", "23 kHz", "0.7 %", "16.2 µs"
+   "ss, -40 °C", "10 nA", "66.1°", "112 kHz", "2.3 %", "4.3 µs"
+   "ss, -40 °C", "100 nA", "60.6°", "390 kHz", "7.6 %", "1.5 µs"
+   "ss, 125 °C", "0.1 nA", "71.8°", "38 kHz", "0.6 %", "7.7 µs"
+   "ss, 125 °C", "1 nA", "71.2°", "46 kHz", "0.1 %", "8.8 µs"
+   "ss, 125 °C", "10 nA", "68.4°", "102 kHz", "0.9 %", "3.4 µs"
+   "ss, 125 °C", "100 nA", "62.0°", "302 kHz", "6.1 %", "1.9 µs"
+   "ff, -40 °C", "0.1 nA", "74.3°", "3.4 kHz", "0.0 %", "127 µs"
+   "ff, -40 °C", "1 nA", "64.3°", "30 kHz", "3.6 %", "17.6 µs"
+   "ff, -40 °C", "10 nA", "60.1°", "165 kHz", "7.3 %", "3.5 µs"
+   "ff, -40 °C", "100 nA", "54.5°", "556 kHz", "14.1 %", "1.1 µs"
+   "ff, 125 °C", "0.1 nA", "67.6°", "48 kHz", "4.8 %", "11.2 µs"
+   "ff, 125 °C", "1 nA", "66.7°", "60 kHz", "1.8 %", "5.7 µs"
+   "ff, 125 °C", "10 nA", "63.1°", "138 kHz", "4.6 %", "4.0 µs"
+   "ff, 125 °C", "100 nA", "55.6°", "418 kHz", "12.8 %", "1.5 µs"
 
-The least margin is 57.3° at ss, -40 °C and 100 nA, against the 45° required
-from 0.1 nA to 100 nA, and the largest overshoot is 11.1 % at the same point.
+The least margin is 54.5° at ff, -40 °C and 100 nA, against the 45° required
+from 0.1 nA to 100 nA, and the largest overshoot is 14.1 % at the same point.
+With the kit's typical capacitors at every corner (run of 2026-12-19) the
+least margin was 57.3° at ss, -40 °C, with 58.1° at ff, -40 °C. The smaller
+MIM capacitance at ff takes 1.8° to 3.6° off every ff margin, and the larger
+one at ss adds 1.8° to 3.3°. tt does not move.
 The overshoot agrees with a second-order loop of that margin (the test
 ``test_mirror.py`` holds the two within 5° at tt).
 ``make mirror_loop`` exits non-zero below 45°, and ``make test`` runs the
@@ -329,8 +344,9 @@ Supply current
 --------------
 
 The cell draws the mirrored current twice (input and output stacks) and the
-follower's bias. The operating points of the loop run of 2026-12-19 (see
-Loop stability) on the extracted cell give, at 10 nA:
+follower's bias. The operating points of the loop run of 2026-12-20 (see
+Loop stability) on the extracted cell give, at 10 nA, the same figures as
+the run of 2026-12-19:
 
 .. csv-table::
    :header-rows: 1
@@ -359,7 +375,10 @@ Limits of these results
   the 0.1 nA background of row 4 and five times the 0.5 nA background of
   row 6.
 - The sizing study and the sink comparison run at schematic level, and the
-  sink comparison has no mismatch. The loop and the noise and supply
+  sink comparison has no mismatch. The study's capacitor on ``x`` is an
+  ideal capacitor, so its margins at 100 nA are those of 80 fF at every
+  corner, and the loop run of the extracted cell is the one that follows the
+  MIM capacitor over the corners. The loop and the noise and supply
   rejection figures are those of the extracted cell, but the extracted
   wiring capacitances of ``make mirror_loop`` do not follow the corners,
   while signoff's runs do.
