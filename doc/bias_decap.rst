@@ -79,14 +79,12 @@ Sign-off
 
 The project's sign-off run, ``signoff run signoff/line_detector.toml``,
 includes DRC (Magic's full rules and the KLayout deck), LVS, PEX and LEF on
-``bias_decap``. The results here come from a run of the same four checks on
-2026-12-19 with a temporary configuration that also listed
-``bias_decap_strip``, three abutted copies that share both rails. All four
-checks pass on both cells. LVS matches three devices and two ports on the
-cell and nine devices and two ports on the strip. Signoff reports 1305 µm²
-of drawn area and 107.3 fF of wiring capacitance on the cell, all of it
-between ``vbn`` and ``VSS``. The project's configuration does not list the
-strip, so the strip has been checked by that run only.
+``bias_decap`` and on ``bias_decap_strip``, three abutted copies that share
+both rails. The strip was first checked on 2026-12-19 with a temporary
+configuration, where all four checks passed on both cells. LVS matched three
+devices and two ports on the cell and nine devices and two ports on the
+strip. Signoff reported 1305 µm² of drawn area and 107.3 fF of wiring
+capacitance on the cell, all of it between ``vbn`` and ``VSS``.
 
 Characterisation
 ----------------
