@@ -386,7 +386,28 @@ proc tile::draw {config} {
     property FIXED_BBOX "[expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]"
 }
 
+# the tile may use only cells whose names tile_dict refuses, and may not be one of the cells
+# that the tiler drew and saved beside it
+proc tile::check_cells {name} {
+    foreach path [glob -nocomplain *.mag] {
+        set cell [file rootname [file tail $path]]
+        if {[string equal -nocase $cell $name]} {
+            error "tile: the tiler draws a cell named $cell, so the tile cannot be named $name"
+        }
+    }
+    set taken [string tolower [dict keys [tile_dict::taken]]]
+    set cells [cellname list children $name]
+    while {[llength $cells]} {
+        set cells [lassign $cells cell]
+        if {[string tolower $cell] ni $taken} {
+            error "tile: the tile uses $cell, a cell name that tile_dict does not refuse"
+        }
+        lappend cells {*}[cellname list children $cell]
+    }
+}
+
 proc tile::build {config build} {
+    set config [tile_dict::check $config]
     set name [dict get $config name]
     set folder [file join $build tile $name]
     set scratch $folder.partial
@@ -395,6 +416,7 @@ proc tile::build {config build} {
     cd $scratch
     if {[catch {
         draw $config
+        check_cells $name
         select top cell
         save $name
         gds write $name.gds

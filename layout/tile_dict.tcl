@@ -13,6 +13,26 @@ namespace eval tile_dict {
     # output_load::load_plan keeps 19 strips over this span, so the pixel column and the
     # decap keep their heights and only the strip length follows the current
     variable currents {1.49e-6 1.65e-6}
+
+    # a tile named after one of these cells would replace its views or clash with it in the
+    # tile's own GDS; the tiler refuses to save a tile that uses a cell missing here
+    variable leaves {photodiode input_mirror wta_element output_load group_sink merge_switch bias_reference bias_decap}
+    variable auxiliary {sink_tap}
+}
+
+# names of the leaves, their strips and the tiler's own cells, with the kind of each
+proc tile_dict::taken {} {
+    variable leaves
+    variable auxiliary
+    set taken {}
+    foreach leaf $leaves {
+        dict set taken $leaf "leaf cell"
+        dict set taken ${leaf}_strip "strip"
+    }
+    foreach cell $auxiliary {
+        dict set taken $cell "tiler's cell"
+    }
+    return $taken
 }
 
 # a value as it may appear in a one-line message
@@ -111,6 +131,13 @@ proc tile_dict::check {dict} {
         set name [dict get $given name]
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
             error "name: must be a cell name of letters, digits and underscores, got [shown $name]"
+        }
+
+        # case is ignored, because SPICE ignores it
+        dict for {cell kind} [taken] {
+            if {[string equal -nocase $name $cell]} {
+                error "name: $name is taken by the $kind $cell, and a tile of that name would replace its views"
+            }
         }
         dict set checked name $name
     }

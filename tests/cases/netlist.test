@@ -237,6 +237,14 @@ test refused-dict {netlist::tile refuses a bad dict} -body {
     netlist::tile [changed k 9]
 } -returnCodes error -match glob -result {k: *}
 
+test refused-leaf-name {a tile named after a leaf is refused, so no subckt instantiates itself} -body {
+    netlist::tile [changed name output_load]
+} -returnCodes error -match glob -result {name: *}
+
+test refused-tap-name {a tile named after the tiler's tap cell is refused} -body {
+    netlist::tile [changed name sink_tap]
+} -returnCodes error -match glob -result {name: *}
+
 # the script
 proc run {args} {
     set status 0
@@ -267,6 +275,17 @@ test script-refuses {on a bad dict the script prints one line, writes nothing an
     lassign [run $config [file join $out bad.spice]] status message
     list $status [llength [split $message \n]] [string range $message 0 1] [glob -tails -directory $out *]
 } -result {1 1 k: bad.tcl}
+
+test script-refuses-leaf-name {a config named after a leaf gives one line, exits 1 and writes nothing} -body {
+    set out [file join $scratch leaf]
+    file mkdir $out
+    set config [file join $out output_load.tcl]
+    set channel [open $config w]
+    puts $channel "n 20 k 5 pitch 17.0 sink_current 1.5e-6"
+    close $channel
+    lassign [run $config [file join $out output_load.spice]] status message
+    list $status [llength [split $message \n]] [string range $message 0 4] [glob -tails -directory $out *]
+} -result {1 1 name: output_load.tcl}
 
 test script-missing-config {a missing config exits 1 and writes nothing} -body {
     set out [file join $scratch missing]

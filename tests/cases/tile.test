@@ -27,9 +27,54 @@ proc tiler {name text} {
     list $status $errors
 }
 
+# the same, with a change made to the tiler's procs or lists before tile::build runs
+proc tiler_changed {name text change} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set config [file join $folder $name.tcl]
+    set channel [open $config w]
+    puts $channel $text
+    close $channel
+    set script [file join $folder run.tcl]
+    set channel [open $script w]
+    puts $channel [list source [file join $::root layout tile.tcl]]
+    puts $channel $change
+    puts $channel "drc off\nunits internal\nsnap internal"
+    puts $channel [list set config $config]
+    puts $channel [list set build [file join $folder build]]
+    puts $channel {
+        if {[catch {tile::build [tile_dict::read $config] $build} message]} {
+            puts stderr $message
+            exit 1
+        }
+        quit -noprompt
+    }
+    close $channel
+    set status [catch {
+        exec env -u TILE_CONFIG magic -dnull -noconsole -rcfile $::magicrc $script \
+            2> [file join $folder stderr] > [file join $folder stdout]
+    }]
+    set channel [open [file join $folder stderr]]
+    set errors [string trim [read $channel]]
+    close $channel
+    list $status [lindex [split $errors \n] end]
+}
+
 proc written {name} {
     set build [file join $::scratch $name build]
     lsort [glob -nocomplain -directory $build -tails * */* */*/*]
+}
+
+# files under a run's build folder, at any depth
+proc files {name} {
+    set found {}
+    set folders [list [file join $::scratch $name build]]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        lappend found {*}[glob -nocomplain -types f -directory $folder *]
+        lappend folders {*}[glob -nocomplain -types d -directory $folder *]
+    }
+    return $found
 }
 
 proc uses {mag} {
@@ -59,6 +104,32 @@ test refuses-other-pitch {a pitch the leaves are not drawn at is refused} -body 
     list $status [regexp {: pitch: } $errors] [written narrow]
 } -result {1 1 {}}
 
+# names of cells whose views the tile would replace
+foreach name {output_load sink_tap} {
+    test refuses-name-$name "a tile named $name is refused on one line and nothing is written" -body {
+        lassign [tiler $name "n 4 k 2 pitch 17.0 sink_current 1.5e-6"] status errors
+        list $status [llength [split $errors \n]] [regexp {: name: } $errors] [written $name]
+    } -result {1 1 1 {}}
+}
+
+# the tiler's own guard, with the dict check's lists emptied so that only the guard stands
+test guard-drawn-name {the tiler refuses to save a tile named after a cell it drew} -body {
+    lassign [tiler_changed sink_tap "n 4 k 2 pitch 17.0 sink_current 1.5e-6" {set tile_dict::auxiliary {}}] status last
+    list $status $last [files sink_tap]
+} -result {1 {tile: the tiler draws a cell named sink_tap, so the tile cannot be named sink_tap} {}}
+
+test guard-unknown-cell {the tiler refuses a tile that uses a cell the dict check does not know} -body {
+    lassign [tiler_changed fresh "n 4 k 2 pitch 17.0 sink_current 1.5e-6" {set tile_dict::auxiliary {}}] status last
+    list $status $last [files fresh]
+} -result {1 {tile: the tile uses sink_tap, a cell name that tile_dict does not refuse} {}}
+
+test guard-dict {tile::build checks the dict itself} -body {
+    lassign [tiler_changed direct "n 4 k 2 pitch 17.0 sink_current 1.5e-6" {
+        proc tile_dict::read {path} {dict create name wta_element n 4 k 2 pitch 17.0 sink_current 1.5e-6}
+    }] status last
+    list $status [string range $last 0 4] [files direct]
+} -result {1 name: {}}
+
 # dicts that must build, each checked by the rule script and counted against the netlist
 foreach {name text} {
     n21_k5 "n 21 k 5 pitch 17.0 sink_current 1.5e-6"
@@ -83,6 +154,17 @@ foreach {name text} {
         expr {[uses [file join $scratch $name build tile $name $name.mag]] - $taps == $instances}
     } -result 1
 }
+
+test drawn-cells-refused {every cell that the tiler drew beside a tile is one that the dict check knows} -body {
+    set folder [file join $scratch n21_k5 build tile n21_k5]
+    set drawn [lsort [lmap path [glob -directory $folder *.mag] {file rootname [file tail $path]}]]
+    set drawn [lsearch -all -inline -not -exact $drawn n21_k5]
+    set refused [lmap cell $drawn {
+        expr {[catch {tile_dict::check [list name $cell n 20 k 5 pitch 17.0 sink_current 1.5e-6]}] ? $cell : [continue]}
+    }]
+    set known [lsort [concat $tile_dict::leaves $tile_dict::auxiliary]]
+    list [llength $drawn] [expr {$refused eq $drawn}] [expr {$known eq $drawn}]
+} -result {9 1 1}
 
 # only the strip length follows the current, so every column keeps the library's height
 test column-height-kept {both ends of the current span keep the decap at the column height} -body {

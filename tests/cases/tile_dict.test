@@ -117,6 +117,60 @@ test leading-zeros {leading zeros are read as decimal} -body {
     dict get [tile_dict::check [changed n 020 k 08]] n
 } -result 20
 
+# names of cells whose views a tile would replace, taken from the leaves that the Makefile builds
+set channel [open [file join $root Makefile]]
+regexp -line {^LEAVES := (.*)$} [read $channel] - leaves
+close $channel
+
+test makefile-leaves {the Makefile names the eight leaves} -body {
+    llength $leaves
+} -result 8
+
+foreach leaf $leaves {
+    foreach name [list $leaf ${leaf}_strip] {
+        test taken-$name "a tile named $name is refused by name" -body {
+            refusal {tile_dict::check [changed name $name]}
+        } -result {1 name}
+    }
+}
+
+test taken-sink-tap {a tile named after the tiler's tap cell is refused by name} -body {
+    refusal {tile_dict::check [changed name sink_tap]}
+} -result {1 name}
+
+test taken-case {a name that differs from a leaf only in case is refused, because SPICE ignores case} -body {
+    refusal {tile_dict::check [changed name Output_Load]}
+} -result {1 name}
+
+test taken-file {a config file named after a leaf is refused by name} -body {
+    refusal {tile_dict::read [config output_load.tcl $default]}
+} -result {1 name}
+
+test taken-message {the message names the cell} -body {
+    tile_dict::check [changed name bias_decap_strip]
+} -returnCodes error -result {name: bias_decap_strip is taken by the strip bias_decap_strip, and a tile of that name would replace its views}
+
+foreach name {output_loads output_load_strip2 sink_tap_ xphotodiode Photodiode_1} {
+    test near-$name "$name only resembles a cell name and is accepted" -body {
+        dict get [tile_dict::check [changed name $name]] name
+    } -result $name
+}
+
+foreach {label name} {
+    dash line-detector
+    digit 9tile
+    empty {}
+    space {two words}
+    dot tile.v2
+    slash tile/x
+    newline "tile\nx"
+    bracket {tile[0]}
+} {
+    test garbled-name-$label "the name [tile_dict::shown $name] is refused" -body {
+        refusal {tile_dict::check [changed name $name]}
+    } -result {1 name}
+}
+
 # files that hold no dict
 test odd-words {an odd word count is refused, naming the file} -body {
     set path [config odd.tcl "n 20 k 5 pitch 17.0 sink_current\n"]
