@@ -59,6 +59,10 @@ slip past the check.
 Floorplan
 ---------
 
+Coordinates in this chapter are measured from the lower left of the columns,
+which lies at (2.3 µm, 2.3 µm) in the cell, its GDS and its LEF. The cell's
+own origin is the outer lower-left corner of the substrate ring.
+
 Every cell is one pitch wide, and the columns abut with no gap. From left to
 right the tile holds ``bias_decap``, ``bias_reference``, the ``k`` group
 sinks (``sink0`` to ``sink4``), the ``k - 1`` merge switches, a dummy
@@ -231,14 +235,69 @@ Pins
 .. csv-table::
    :header-rows: 1
 
-   "Pin", "Layer", "Place"
-   "``bit0`` to ``bit19``", "metal1", "bottom of each pixel column's ``output_load``"
-   "``out0`` to ``out19``", "metal1", "left side of each ``output_load``"
-   "``ibias``", "metal1", "``bias_reference``, column 1"
-   "``vr``", "metal2", "the merge switches' rail"
-   "``VDD``", "metal2", "mirror-row ``VDD`` rail in column 2"
-   "``VSS``", "metal2", "WTA-row ``VSS`` rail in column 2"
-   "``VDDD``, ``VSSD``", "metal2", "their rails in column 2"
+   "Pin", "Direction", "Layer", "Place"
+   "``bit0`` to ``bit19``", "output", "metal1", "bottom of each pixel column's ``output_load``"
+   "``out0`` to ``out19``", "output", "metal1", "left side of each ``output_load``"
+   "``ibias``", "input", "metal1", "``bias_reference``, column 1"
+   "``vr``", "input", "metal2", "the merge switches' rail"
+   "``VDD``", "inout, power", "metal2", "mirror-row ``VDD`` rail in column 2"
+   "``VSS``", "inout, ground", "metal2", "WTA-row ``VSS`` rail in column 2"
+   "``VDDD``, ``VSSD``", "inout, power and ground", "metal2", "their rails in column 2"
+
+Macro
+-----
+
+The LEF describes the tile as a block for a chip's place and route. Its
+origin is the cell's own, so that a router that reads the LEF and a GDS merge
+that places the GDS at the instance point put the tile in the same place. The
+LEF is written with ``lef write -pinonly``: each pin is the rectangle that
+the tiler draws for it, and every other shape, the rest of the pin nets
+included, is an obstruction. With the whole nets as pins, OpenROAD's router
+was still looking for access to ``VDD`` and ``VSS`` after 15 minutes in the
+run described below. Routing blockages on li1 and metal1 to metal5 cover the
+areas below, given for the default tile.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Area", "x (µm)", "y (µm)", "Reason"
+   "array (both dummy columns included) above the output row", "187 to 561", "23.94 to 76.79", "the photo regions with at least 1 µm around them, and the nanoampere nodes of the mirror and WTA rows"
+   "``bias_decap``", "0 to 17", "0 to 76.79", "the ``vbn`` decoupling capacitor"
+   "``bias_reference`` and the column above it", "17 to 34", "23.94 to 76.79", "the reference's bias nodes"
+   "window onto ``ibias`` (left open)", "32.49 to 34", "23.94 to 39.64", "access to the ``ibias`` pin from below and from column 2"
+   "band over the carried ``vbn`` and ``vcasc`` rails", "34 to 187", "54.99 to 60.94", "``vbn`` sets every mirror and group sink, ``vcasc`` every cascode"
+
+Over-the-cell routing is open in the output row from column 1 to the right
+end, where every ``bit`` and ``out`` pin lies, and in the group-sink and
+merge-switch columns below and above the band, where ``VDD``, ``VSS``,
+``VDDD``, ``VSSD`` and ``vr`` lie. The group tracks over these columns are
+metal3 and metal4 obstructions themselves. ``vbn`` also runs along the foot of
+the group sinks (y = 25.24 µm to 25.74 µm), down the strap at x = 38.0 µm
+and along the foot of columns 1 and 2 (y = 1.3 µm to 1.8 µm). These stay
+open, because the ``VSS`` and ``VDDD`` pins lie 0.3 µm from them, with
+``VSSD`` just below ``VDDD``, and a blockage there would close those pins.
+How much a route over the open areas couples into the output row or into
+``vbn`` was not measured.
+
+Magic writes its obstruction layers into the GDS as fill-blocking layers
+(62/24 for metal1, 105/52 for metal2 and so on), so the tiler paints the blockages only after
+the GDS and the ``.mag`` files are written, and they reach the LEF alone. The
+GDS carries no fill blockage, and a chip's metal fill must be kept off the
+photo regions by the chip's own fill rules. ``tests/cases/test_tile_lef.py``
+reads both built LEFs and checks the origin, the size against the layout,
+every pin's place and direction, and that the obstructions alone cover every
+photo region with 1 µm around it and every mirror and WTA leaf on li1 and
+metal1 to metal5, with every pin left clear on its own layer.
+
+The default tile's LEF was read into OpenROAD 26Q2 with the
+``sky130_fd_sc_hd`` technology LEF on 2026-12-20, outside CI, and placed in a
+660 µm by 140 µm die. Every pin, the supplies taken as signals, was routed to
+a pin on the die edge on metal1 to metal5, and detailed routing ended with no
+violation and with no routed metal over a photo region or over a mirror or
+WTA leaf. The LEF that the tiler wrote before the blockages (origin at
+(2.3 µm, 2.3 µm)), placed and routed in the same way with its signal pins
+only, had 1.6 µm², 80.2 µm² and 10.2 µm² of metal2, metal3 and metal4 routed
+over the photo regions.
 
 Schematic
 ---------
@@ -257,8 +316,9 @@ Rule script
 
 ``tclsh rules/check_tile.tcl build/tile/line_detector/line_detector.mag``
 reads the built ``.mag`` files and checks what LVS cannot see. It prints one
-line per violation with the rule, the instances and the place, and exits
-with 1 on a violation and with 2 on a file it cannot read or parse.
+line per violation with the rule, the instances and the place in cell
+coordinates, and exits with 1 on a violation and with 2 on a file it cannot
+read or parse.
 
 .. csv-table::
    :header-rows: 1

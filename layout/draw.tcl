@@ -75,15 +75,15 @@ proc draw::mos {kind x0 y0 w l {metal {}}} {
     return [dict create source $source drain $drain]
 }
 
-proc draw::pin {name layer x1 y1 x2 y2 {use signal}} {
+proc draw::pin {name layer x1 y1 x2 y2 {use signal} {direction inout}} {
     variable pins
-    lappend pins [list $name $layer $x1 $y1 $x2 $y2 $use]
+    lappend pins [list $name $layer $x1 $y1 $x2 $y2 $use $direction]
     rect $layer $x1 $y1 $x2 $y2
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0.2um 0 0 0 c $layer
     select area label
     port make
     port use $use
-    port class inout
+    port class $direction
     select clear
 }

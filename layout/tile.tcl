@@ -368,11 +368,12 @@ proc tile::draw {config} {
     # pins
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {[slot $config $i] * $pitch}]
-        draw::pin bit$i m1 {*}[at output_load bit $x 0]
-        draw::pin out$i m1 {*}[at output_load out $x 0]
+        draw::pin bit$i m1 {*}[at output_load bit $x 0] signal output
+        draw::pin out$i m1 {*}[at output_load out $x 0] signal output
     }
-    draw::pin ibias m1 {*}[at bias_reference ibias $pitch $base]
-    draw::pin vr m2 {*}[at merge_switch vr [expr {(2 + $k) * $pitch}] $base]
+    set ibias [at bias_reference ibias $pitch $base]
+    draw::pin ibias m1 {*}$ibias signal input
+    draw::pin vr m2 {*}[at merge_switch vr [expr {(2 + $k) * $pitch}] $base] signal input
     lassign [at input_mirror VDD 0 $mirror_base] - y1 - y2
     draw::pin VDD m2 [expr {$strap_x + 0.3}] $y1 [expr {$strap_x + 2.3}] $y2 power
     lassign [at group_sink VSS 0 $base] - y1 - y2
@@ -381,6 +382,21 @@ proc tile::draw {config} {
         lassign [at output_load $net 0 0] - y1 - y2
         draw::pin $net m2 [expr {$strap_x + 0.3}] $y1 [expr {$strap_x + 2.3}] $y2 $use
     }
+
+    # routing blockages: the array above its output row, the bias_decap column, the
+    # bias_reference column beside a window onto ibias, and the carried vbn and vcasc rails
+    variable blockages
+    lassign $ibias ibias_x1 - - ibias_y2
+    set window_x [expr {$ibias_x1 - 0.5}]
+    set window_y [expr {$ibias_y2 + 0.5}]
+    set band_y1 [expr {[lindex [at input_mirror vbn 0 $mirror_base] 1] - 0.5}]
+    set band_y2 [expr {[lindex [at bias_reference vcasc $pitch $base] 3] + 0.5}]
+    set blockages [list \
+        [list $left $base $right $column_top] \
+        [list 0 0 $pitch $column_top] \
+        [list $pitch $base $window_x $column_top] \
+        [list $window_x $window_y [expr {2 * $pitch}] $column_top] \
+        [list [expr {2 * $pitch}] $band_y1 $left $band_y2]]
 
     lassign $outline x1 y1 x2 y2
     property FIXED_BBOX "[expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]"
@@ -406,7 +422,41 @@ proc tile::check_cells {name} {
     }
 }
 
+# moves the ring's outer lower left to (0, 0), where every leaf has its own, because a GDS merge
+# places a cell by its origin; returns the shift in um
+proc tile::to_origin {} {
+    lassign [property FIXED_BBOX] x1 y1 x2 y2
+    set margin 50.0
+    box [draw::um [expr {$x1 / 200.0 - $margin}]] [draw::um [expr {$y1 / 200.0 - $margin}]] \
+        [draw::um [expr {$x2 / 200.0 + $margin}]] [draw::um [expr {$y2 / 200.0 + $margin}]]
+    select area
+    set dx [expr {-$x1 / 200.0}]
+    set dy [expr {-$y1 / 200.0}]
+    move [expr {$dx < 0 ? "w" : "e"}] [draw::um [expr {abs($dx)}]]
+    move [expr {$dy < 0 ? "s" : "n"}] [draw::um [expr {abs($dy)}]]
+    select clear
+    property FIXED_BBOX "0 0 [expr {$x2 - $x1}] [expr {$y2 - $y1}]"
+    list $dx $dy
+}
+
+# magic writes the obstruction layers into the GDS as fill blockages, so they are painted only
+# after the GDS is written and reach the LEF alone; the sky130A tech file locks them
+proc tile::block {rects dx dy} {
+    set layers {obsli obsm1 obsm2 obsm3 obsm4 obsm5}
+    foreach layer $layers {
+        tech unlock $layer
+    }
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        box [draw::um [expr {$x1 + $dx}]] [draw::um [expr {$y1 + $dy}]] [draw::um [expr {$x2 + $dx}]] [draw::um [expr {$y2 + $dy}]]
+        foreach layer $layers {
+            paint $layer
+        }
+    }
+}
+
 proc tile::build {config build} {
+    variable blockages
     set config [tile_dict::check $config]
     set name [dict get $config name]
     set folder [file join $build tile $name]
@@ -417,10 +467,16 @@ proc tile::build {config build} {
     if {[catch {
         draw $config
         check_cells $name
+        lassign [to_origin] dx dy
         select top cell
         save $name
         gds write $name.gds
-        lef write $name.lef
+        block $blockages $dx $dy
+
+        # a pin is its drawn rectangle and the rest of its net an obstruction; with the whole
+        # VDD and VSS nets as pins, OpenROAD's router was still in pin access after 15 minutes
+        select top cell
+        lef write $name.lef -pinonly
     } message]} {
         cd $build
         file delete -force $scratch
