@@ -54,7 +54,7 @@ bench-tiler:
 	tclsh layout/bench_tiler.tcl 20 40 80 160 320
 
 tracks: $(PYTHON) tiles
-	$(PYTHON) -m analysis.tracks
+	$(PYTHON) -m analysis.tracks --csv analysis/tracks.csv $(foreach tile,$(TILES),build/tile/$(tile)/$(tile).mag)
 
 mismatch: $(PYTHON)
 	$(PYTHON) -m analysis.mismatch

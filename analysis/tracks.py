@@ -13,11 +13,10 @@ from scipy.sparse.csgraph import connected_components
 from analysis.kit import RESCAP, ROOT, corners
 
 LAYOUT = ROOT / "build" / "tile" / "line_detector" / "line_detector.mag"
-CONFIG = ROOT / "config" / "line_detector.tcl"
 SWITCHES = ROOT / "analysis" / "merge_switch.csv"
 CSV = ROOT / "analysis" / "tracks.csv"
 BANNER = "# written by analysis/tracks.py"
-COLUMNS = ("corner,rsh_mohm,via_pixel_ohm,switch_ohm,branch_ohm,"
+COLUMNS = ("tile,n,k,sink_ua,switches,corner,rsh_mohm,via_pixel_ohm,switch_ohm,branch_ohm,"
            "centroid_uv,centroid_winner,centroid_within,maximum_uv,maximum_winner,maximum_within")
 
 BUDGET_V = 0.3e-3
@@ -28,7 +27,7 @@ MODES = ("centroid", "maximum")
 VIA1_SQUARES_NM = (55, 150, 170)
 VIA2_SQUARES_NM = (40, 200, 200)
 
-TAP = re.compile(r"tap(?:(\d+)|_sink(\d+)|_merge(\d+)([ab]))")
+TAP = re.compile(r"tap(?:(\d+)|_sink(\d+)|_merge(\d+)_(\d+)([ab]))")
 TRACK_LABEL = re.compile(r"sink(\d+)")
 NUMBER = re.compile(r"(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|;|$)")
 FIELD = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
@@ -69,17 +68,24 @@ class Kit:
 
 # configuration and switch table
 
-def read_config(path=CONFIG):
-    words = Path(path).read_text().split()
+def read_config(path=LAYOUT):
+    """The dict that the tiler wrote into the tile's layout as its tile_dict property."""
+    unit, entries = read_mag(path)
+    found = [words[2:] for section, words, where in entries
+             if section == "<< properties >>" and words[:2] == ["string", "tile_dict"]]
+    if len(found) != 1:
+        raise LayoutError(f"{path} holds {len(found)} tile_dict properties, not one")
+    words = found[0]
     if len(words) % 2:
-        raise ValueError(f"{path}: not a list of key value pairs")
+        raise LayoutError(f"{path}: tile_dict {' '.join(words)!r} is not a list of key value pairs")
     values = dict(zip(words[::2], words[1::2]))
     try:
         config = {"n": int(values["n"]), "k": int(values["k"]), "sink_current": float(values["sink_current"])}
     except (KeyError, ValueError) as error:
-        raise ValueError(f"{path}: cannot read {error}") from None
-    if not 1 <= config["k"] <= config["n"] or not config["sink_current"] > 0:
-        raise ValueError(f"{path}: n {config['n']}, k {config['k']}, sink_current {config['sink_current']} make no detector")
+        raise LayoutError(f"{path}: cannot read {error} from tile_dict {' '.join(words)!r}") from None
+    if not 2 <= config["k"] <= config["n"] or not 0 < config["sink_current"] < math.inf:
+        raise LayoutError(f"{path}: n {config['n']}, k {config['k']}, sink_current {config['sink_current']} "
+                          "make no detector")
     return config
 
 
@@ -311,7 +317,7 @@ def read_layout(path, pixels, groups):
             kind, index, side = "sink", int(match[2]), ""
             expected, limit = index, groups
         else:
-            kind, index, side = "merge", int(match[3]), match[4]
+            kind, index, side = "merge", int(match[3]), match[5]
             expected, limit = index if side == "a" else hub, groups
         if index >= limit or (kind == "merge" and index == hub):
             raise LayoutError(f"{path}: tap {name} belongs to no pixel or group of the tile")
@@ -333,9 +339,11 @@ def read_layout(path, pixels, groups):
                 raise LayoutError(f"{path}: the via1 under tap {name} holds no cut")
         taps[name] = Tap(name, kind, index, side, x, y, expected, count)
 
+    # each branch of the star holds one or more switches, each with both of its taps
     wanted = ([f"tap{pixel}" for pixel in range(pixels)] + [f"tap_sink{group}" for group in range(groups)]
-              + [f"tap_merge{group}{side}" for group in range(groups) if group != hub for side in "ab"])
-    missing = [name for name in wanted if name not in taps]
+              + [f"tap_merge{group}_0{side}" for group in range(groups) if group != hub for side in "ab"])
+    wanted += [name[:-1] + side for name, tap in taps.items() if tap.kind == "merge" for side in "ab"]
+    missing = [name for name in dict.fromkeys(wanted) if name not in taps]
     if missing:
         raise LayoutError(f"{path} has no {', '.join(missing)}")
 
@@ -411,23 +419,24 @@ class Network:
         self.branches = {}
         for tap in taps.values():
             if tap.kind == "merge" and tap.side == "a":
-                other = taps[f"tap_merge{tap.index}b"]
+                other = taps[tap.name[:-1] + "b"]
                 resistance = switch_ohm + tap_via(tap, kit, layout.via2_cuts) + tap_via(other, kit, layout.via2_cuts)
                 connect(self.closed, node(tap), node(other), resistance)
-                self.branches[tap.index] = resistance
+                self.branches[tap.name[:-1]] = resistance
 
     def group(self, pixel):
         return pixel % self.groups
 
 
 def node_voltages(conductance, injected):
-    """Node voltages with one node of every connected part held at zero."""
+    """Node voltages, one column for each column of injected currents, with one node of every connected part
+    held at zero."""
     count, labels = connected_components(conductance != 0, directed=False)
-    voltages = np.zeros(len(injected))
-    total = np.abs(injected).sum()
+    voltages = np.zeros(injected.shape)
+    total = np.abs(injected).sum(axis=0)
     for label in range(count):
         members = np.flatnonzero(labels == label)
-        if abs(injected[members].sum()) > 1e-9 * total:
+        if np.any(np.abs(injected[members].sum(axis=0)) > 1e-9 * total):
             raise ValueError("the currents into an isolated part of the network do not balance")
         free = members[1:]
         if len(free):
@@ -435,34 +444,46 @@ def node_voltages(conductance, injected):
     return voltages
 
 
-def solve(network, winner, mode, current):
-    """The winner's source voltage (its tap plus its vias) and every node voltage."""
-    injected = np.zeros(network.size)
+def solve_all(network, winners, mode, current):
+    """Each winner's source voltage (its tap plus its vias) and the node voltages, a column for each winner."""
+    injected = np.zeros((network.size, len(winners)))
     if mode == "centroid":
         delivered, conductance = current, network.open
-        injected[network.sinks[network.group(winner)]] -= current
+        for column, winner in enumerate(winners):
+            injected[network.sinks[network.group(winner)], column] -= current
     elif mode == "maximum":
         delivered, conductance = network.groups * current, network.closed
         for sink in network.sinks.values():
             injected[sink] -= current
     else:
         raise ValueError(f"mode {mode!r} is not one of {MODES}")
-    node = network.pixels[winner]
-    injected[node] += delivered
+    nodes = [network.pixels[winner] for winner in winners]
+    injected[nodes, range(len(winners))] += delivered
     voltages = node_voltages(conductance, injected)
-    return voltages[node] + delivered * network.vias[winner], voltages
+    sources = [voltages[node, column] + delivered * network.vias[winner]
+               for column, (winner, node) in enumerate(zip(winners, nodes))]
+    return sources, voltages
+
+
+def solve(network, winner, mode, current):
+    """The winner's source voltage (its tap plus its vias) and every node voltage."""
+    sources, voltages = solve_all(network, [winner], mode, current)
+    return sources[0], voltages[:, 0]
 
 
 def drops(network, mode, current):
     """Greatest difference between each winner's source and the other pixel taps it competes with."""
+    winners = sorted(network.pixels)
+    sources, voltages = solve_all(network, winners, mode, current)
     found = {}
-    for winner in sorted(network.pixels):
-        source, voltages = solve(network, winner, mode, current)
+    for column, winner in enumerate(winners):
         others = [pixel for pixel in network.pixels if pixel != winner
                   and (mode == "maximum" or network.group(pixel) == network.group(winner))]
+
+        # a pixel alone in its group has nothing to be offset against in centroid mode
         if not others:
-            raise ValueError(f"pixel {winner} has no other pixel tap to compare with in {mode} mode")
-        found[winner] = max(abs(source - voltages[network.pixels[pixel]]) for pixel in others)
+            continue
+        found[winner] = max(abs(sources[column] - voltages[network.pixels[pixel], column]) for pixel in others)
     return found
 
 
@@ -489,67 +510,98 @@ def study(layout, kit, switch_ohm, current):
     row = {"rsh_mohm": 1e3 * kit.sheet, "via_pixel_ohm": max(network.vias.values()), "switch_ohm": switch_ohm,
            "branch_ohm": max(network.branches.values(), default=float("nan"))}
     for mode in MODES:
-        winner, drop = worst(drops(network, mode, current))
+        found = drops(network, mode, current)
+
+        # with n = k every pixel is alone in its group, so centroid mode has no offset to hold
+        if not found and mode == "centroid":
+            row.update(centroid_uv=0.0, centroid_winner="-", centroid_within=True)
+            continue
+        winner, drop = worst(found)
         row[f"{mode}_uv"] = 1e6 * drop
         row[f"{mode}_winner"] = winner
         row[f"{mode}_within"] = within(drop)
     return row
 
 
-def problems(name, row):
-    return [f"{name}: {mode} mode drops {row[f'{mode}_uv']:.1f} uV at winner {row[f'{mode}_winner']}, "
-            f"{1e6 * BUDGET_V:.0f} uV allowed" for mode in MODES if not row[f"{mode}_within"]]
+def switches_per_branch(layout):
+    """Merge switches on each branch of the star, which the tiler draws alike on every branch."""
+    counts = {}
+    for tap in layout.taps.values():
+        if tap.kind == "merge" and tap.side == "a":
+            counts[tap.index] = counts.get(tap.index, 0) + 1
+    if len(set(counts.values())) != 1:
+        raise LayoutError(f"the branches of the star hold {sorted(counts.items())} switches, not one count")
+    return counts.popitem()[1]
 
 
-def format_row(name, row):
+def tile_rows(path, table, names, switches):
+    """One row for each corner of the tile drawn in path, at the dict that the tile was built from."""
+    config = read_config(path)
+    layout = read_layout(path, config["n"], config["k"])
+    tile = {"tile": Path(path).stem, "n": config["n"], "k": config["k"], "sink_ua": 1e6 * config["sink_current"],
+            "switches": switches_per_branch(layout)}
+    return [{**tile, "corner": name, **study(layout, read_kit(table[name]), switches[name], config["sink_current"])}
+            for name in names]
+
+
+def problems(row):
+    return [f"{row['tile']} {row['corner']}: {mode} mode drops {row[f'{mode}_uv']:.1f} uV at winner "
+            f"{row[f'{mode}_winner']}, {1e6 * BUDGET_V:.0f} uV allowed" for mode in MODES if not row[f"{mode}_within"]]
+
+
+def format_row(row):
     words = {True: "yes", False: "no"}
-    return (f"{name},{row['rsh_mohm']:.2f},{row['via_pixel_ohm']:.3f},{row['switch_ohm']:.2f},{row['branch_ohm']:.2f},"
+    return (f"{row['tile']},{row['n']},{row['k']},{row['sink_ua']:.3g},{row['switches']},{row['corner']},"
+            f"{row['rsh_mohm']:.2f},{row['via_pixel_ohm']:.3f},{row['switch_ohm']:.2f},{row['branch_ohm']:.2f},"
             f"{row['centroid_uv']:.2f},{row['centroid_winner']},{words[row['centroid_within']]},"
             f"{row['maximum_uv']:.2f},{row['maximum_winner']},{words[row['maximum_within']]}")
 
 
 def write_table(rows, path=CSV):
-    lines = [BANNER, COLUMNS] + [format_row(name, row) for name, row in rows.items()]
+    lines = [BANNER, COLUMNS] + [format_row(row) for row in rows]
     if path is not None:
         Path(path).write_text("\n".join(lines) + "\n")
     return "\n".join(lines)
 
 
 def print_table(rows):
-    print(f"{'corner':8} {'rsh':>8} {'via':>7} {'switch':>7} {'branch':>7} {'centroid':>9} {'winner':>6} {'ok':>3}"
-          f" {'maximum':>9} {'winner':>6} {'ok':>3}")
-    print(f"{'':8} {'mohm/sq':>8} {'ohm':>7} {'ohm':>7} {'ohm':>7} {'uV':>9} {'':>6} {'':>3} {'uV':>9}")
-    for name, row in rows.items():
+    print(f"{'tile':14} {'corner':8} {'rsh':>8} {'via':>7} {'switch':>7} {'branch':>7} {'centroid':>9} {'winner':>6}"
+          f" {'ok':>3} {'maximum':>9} {'winner':>6} {'ok':>3}")
+    print(f"{'':14} {'':8} {'mohm/sq':>8} {'ohm':>7} {'ohm':>7} {'ohm':>7} {'uV':>9} {'':>6} {'':>3} {'uV':>9}")
+    for row in rows:
         marks = {mode: "yes" if row[f"{mode}_within"] else "no" for mode in MODES}
-        print(f"{name:8} {row['rsh_mohm']:8.2f} {row['via_pixel_ohm']:7.3f} {row['switch_ohm']:7.2f}"
-              f" {row['branch_ohm']:7.2f} {row['centroid_uv']:9.2f} {row['centroid_winner']:6} {marks['centroid']:>3}"
-              f" {row['maximum_uv']:9.2f} {row['maximum_winner']:6} {marks['maximum']:>3}")
+        print(f"{row['tile']:14} {row['corner']:8} {row['rsh_mohm']:8.2f} {row['via_pixel_ohm']:7.3f}"
+              f" {row['switch_ohm']:7.2f} {row['branch_ohm']:7.2f} {row['centroid_uv']:9.2f}"
+              f" {row['centroid_winner']:>6} {marks['centroid']:>3} {row['maximum_uv']:9.2f}"
+              f" {row['maximum_winner']:6} {marks['maximum']:>3}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--layout", default=str(LAYOUT))
+    parser.add_argument("layouts", nargs="*", type=Path)
+    parser.add_argument("--layout", action="append", type=Path, default=[])
     parser.add_argument("--corners", nargs="*")
+    parser.add_argument("--csv", type=Path, help="write the table here; only a run over every corner may")
     args = parser.parse_args(argv)
+    layouts = args.layouts + args.layout or [LAYOUT]
 
     try:
-        config = read_config()
         table = corners()
         names = args.corners or list(table)
         unknown = [name for name in names if name not in table]
         if unknown:
             raise ValueError(f"no corner {', '.join(unknown)} in the limits")
+        if args.csv and names != list(table):
+            raise ValueError("a table is written only from a run over every corner")
         switches = read_switches(SWITCHES, names)
-        layout = read_layout(args.layout, config["n"], config["k"])
-        rows = {name: study(layout, read_kit(table[name]), switches[name], config["sink_current"]) for name in names}
+        rows = [row for path in layouts for row in tile_rows(path, table, names, switches)]
     except (OSError, ValueError) as error:
         sys.exit(f"tracks: {error}")
 
-    # a partial run or another layout prints its rows and leaves the committed table alone
-    committed = not args.corners and Path(args.layout).resolve() == LAYOUT.resolve()
     print_table(rows)
-    write_table(rows, CSV if committed else None)
-    found = [problem for name, row in rows.items() for problem in problems(name, row)]
+    if args.csv:
+        write_table(rows, args.csv)
+    found = [problem for row in rows for problem in problems(row)]
     if found:
         sys.exit("tracks: " + "; ".join(found))
 

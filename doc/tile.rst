@@ -36,12 +36,30 @@ temporary file, so that a failed run leaves no partial view.
    :header-rows: 1
 
    "Key", "Meaning", "Accepted", "Reason for the bounds"
-   "``n``", "pixels", "integer, 2 to 400", "in centroid mode the group tracks drop about 0.2 mV at 400 pixels (see Track drops)"
+   "``n``", "pixels", "integer, ``k`` to the span of ``k`` (table below)", "past the span the maximum-mode drop between group nets exceeds 0.3 mV at some corner (see Track drops)"
    "``k``", "groups", "integer, 2 to 8 and at most ``n``", "eight tracks fill the WTA row"
    "``pitch``", "column pitch", "17.0 µm", "the leaves are drawn at this pitch only"
    "``sink_current``", "reference and group-sink current", "1.49 µA to 1.65 µA", "``output_load::load_plan`` keeps 19 load strips, so the pixel column keeps its height"
 
-``n`` need not be a multiple of ``k``. The load length follows
+``n`` need not be a multiple of ``k``. The tiler draws one merge switch on
+each branch of the star, or more for long tiles, and the span of ``n`` is
+set by the track budget (``tile_dict::spans``):
+
+.. csv-table::
+   :header-rows: 1
+
+   "``k``", "Switches on each branch, by ``n``", "Largest ``n``"
+   "2", "1 up to 400", "400"
+   "3", "1 up to 222, 2 up to 288, 3 up to 309, 4 up to 320", "320"
+   "4", "1 up to 91, 2 up to 136, 3 up to 152, 4 up to 159", "159"
+   "5", "1 up to 35, 2 up to 70, 3 up to 83, 4 up to 88", "88"
+   "6", "1 up to 12, 2 up to 40, 3 up to 48", "48"
+   "7", "2 up to 21, 3 up to 28", "28"
+   "8", "2 up to 8, 3 up to 16", "16"
+
+The default tile and ``n21_k5`` keep one switch on each branch. 400 pixels
+is the tiler's own cap, because its build time grows faster than the column
+count (see Tiler run time). The load length follows
 ``sink_current`` within its span (l = 11.89 µm per strip at 1.5 µA). Only
 1.5 µA is characterised.
 
@@ -65,8 +83,12 @@ own origin is the outer lower-left corner of the substrate ring.
 
 Every cell is one pitch wide, and the columns abut with no gap. From left to
 right the tile holds ``bias_decap``, ``bias_reference``, the ``k`` group
-sinks (``sink0`` to ``sink4``), the ``k - 1`` merge switches, a dummy
-column, the ``n`` pixel columns and a second dummy column. The default tile
+sinks (``sink0`` to ``sink4``), the merge switches, a dummy column, the
+``n`` pixel columns and a second dummy column. With ``m`` switches on each
+branch there are ``m (k - 1)`` switch columns, placed in ``m`` rounds that
+each hold one switch of every branch (``merge0_0``, ``merge1_0``,
+``merge3_0``, ``merge4_0``, then ``merge0_1`` and so on), so that every
+group has a switch within ``k - 1`` columns of the array. The default tile
 has 33 columns and is 561 µm wide inside its ring.
 
 A pixel column stacks four leaves. ``bias_decap`` fills the column's height,
@@ -165,52 +187,97 @@ The winner's current flows along its track to the group sinks and, in
 maximum mode, through the merge switches. Any drop between the winner's
 source and the group net of another element acts as an offset between them,
 and the matching budget allows at most 0.3 mV between group nets.
-``make tracks`` (``analysis/tracks.py``) reads the tracks, their metal4
-twins and the taps from the built ``.mag``, takes the metal3 and metal4 sheet
-resistances and the via resistances with their temperature coefficients from
-the kit's models at each corner, and each switch's on-resistance from
+``make tracks`` (``analysis/tracks.py``) runs on every tile that ``make``
+builds. It reads the tile's dict from the ``tile_dict`` property that the
+tiler writes into the ``.mag``, so that another tile is analysed at its own
+``n``, ``k`` and ``sink_current`` (``python -m analysis.tracks --layout
+build/tile/NAME/NAME.mag``). It reads the tracks, their metal4 twins and the
+taps from the layout, takes the metal3 and metal4 sheet resistances and the
+via resistances with their temperature coefficients from the kit's models at
+each corner, and each switch's on-resistance from
 ``analysis/merge_switch.csv`` with the vias of both its taps. It solves the
 network for a winner at every pixel. In centroid mode the winner's own group
-sink takes 1.5 µA, and the figure is the largest difference to another tap of
-its group. In maximum mode all five sinks take 1.5 µA each and the switches
-are closed, and the figure is the largest difference to any other tap. The
-via3 between a track and its twin is left out. The table
-``analysis/tracks.csv`` holds the run of 2026-12-20.
+sink takes ``sink_current``, and the figure is the largest difference to
+another tap of its group (a pixel alone in its group has none). In maximum
+mode all ``k`` sinks take ``sink_current`` each and the switches are closed,
+and the figure is the largest difference to any other tap. The via3 between
+a track and its twin is left out. The table ``analysis/tracks.csv`` holds
+the run of ``make tracks`` of 2026-12-20.
 
 .. csv-table::
    :header-rows: 1
 
-   "Corner", "Metal3 sheet", "Pixel tap vias", "Switch with its taps", "Centroid drop", "Maximum-mode drop"
-   "tt", "46.5 mΩ", "1.06 Ω", "14.95 Ω", "6.5 µV", "159 µV"
-   "ss, -40 °C", "40.3 mΩ", "2.08 Ω", "16.90 Ω", "7.4 µV", "176 µV"
-   "ss, 125 °C", "70.3 mΩ", "2.70 Ω", "23.51 Ω", "11.5 µV", "255 µV"
-   "ff, -40 °C", "30.8 mΩ", "0.46 Ω", "10.05 Ω", "4.0 µV", "105 µV"
-   "ff, 125 °C", "53.7 mΩ", "0.60 Ω", "18.41 Ω", "6.6 µV", "187 µV"
+   "Corner", "Metal3 sheet", "Pixel tap vias", "Switch with its taps", "``line_detector`` centroid", "``line_detector`` maximum", "``n21_k5`` centroid", "``n21_k5`` maximum"
+   "tt", "46.5 mΩ", "1.06 Ω", "14.95 Ω", "6.5 µV", "159 µV", "8.2 µV", "165 µV"
+   "ss, -40 °C", "40.3 mΩ", "2.08 Ω", "16.90 Ω", "7.4 µV", "176 µV", "8.8 µV", "181 µV"
+   "ss, 125 °C", "70.3 mΩ", "2.70 Ω", "23.51 Ω", "11.5 µV", "255 µV", "14.0 µV", "264 µV"
+   "ff, -40 °C", "30.8 mΩ", "0.46 Ω", "10.05 Ω", "4.0 µV", "105 µV", "5.1 µV", "108 µV"
+   "ff, 125 °C", "53.7 mΩ", "0.60 Ω", "18.41 Ω", "6.6 µV", "187 µV", "8.5 µV", "194 µV"
 
-The worst centroid winner is pixel 15 and the worst maximum-mode winner is
-pixel 19, the pixel farthest from the switches. The switch of its group
-carries four sink currents, and it and its taps make up about half of the
-maximum-mode drop. ``tests/cases/test_tracks.py`` checks the solver against a
-hand calculation of one winner on one track, with and without a twin, and a
-two-track star, and checks that the built tile holds 0.3 mV at every corner.
+The worst centroid winner of ``line_detector`` is pixel 15 and its worst
+maximum-mode winner is pixel 19, the pixel farthest from the switches (pixel
+20 of ``n21_k5``). The switch of its group carries four sink currents, and
+it and its taps make up about half of the maximum-mode drop.
+``tests/cases/test_tracks.py`` checks the solver against a hand calculation
+of one winner on one track, with and without a twin, a two-track star with
+one and with two switches, and checks that both built tiles hold 0.3 mV at
+every corner and that the committed table is theirs.
 
-Longer tiles do not hold the budget in maximum mode. The same analysis, run
-on tiles built with ``k = 5`` outside CI on 2026-12-20, gives at ss, 125 °C:
+Longer tiles
+~~~~~~~~~~~~
+
+With one switch on each branch the maximum-mode drop of a ``k = 5`` tile
+passes 0.3 mV above 35 pixels (305 µV at n = 40 and 1.0 mV at n = 320,
+ss, 125 °C). The tracks cannot be widened, because the ``k`` tracks share
+the 11.5 µm band of the WTA row, so the tiler scales the switches. Each
+further switch on a branch takes part of the branch current, and the rounds
+bring a switch of every group next to the array. The switch term then falls
+away and the track itself sets the bound. The winner's whole current
+``k sink_current`` runs along its own track, whose width falls as ``k``
+grows, so the span narrows quickly with ``k``.
+
+The spans were found on 2026-12-20, outside CI, by building tiles with one
+to four switches on each branch and bisecting ``n`` for each ``k`` and
+switch count on the worst maximum-mode drop of ``analysis/tracks.py`` over
+the five corners. Every bound is set at ss, 125 °C. A fourth switch gives
+nothing more for ``k = 6`` to 8 (the same bound as with three), and with
+``k = 7`` or 8 a tile needs two switches from its smallest size. ``k = 2``
+holds the budget with one switch up to the cap. The largest tile of each step
+gives, at ss, 125 °C:
 
 .. csv-table::
    :header-rows: 1
 
-   "n", "Centroid drop", "Maximum-mode drop"
-   "20", "11.5 µV", "255 µV"
-   "30", "16.5 µV", "280 µV"
-   "40", "21.5 µV", "305 µV"
-   "80", "41.4 µV", "405 µV"
-   "320", "161 µV", "1002 µV"
+   "``k``", "``n``", "Switches", "Maximum-mode drop", "One pixel more, same switches"
+   "2", "400", "1", "180.4 µV", "--"
+   "3", "222", "1", "298.8 µV", "300.2 µV"
+   "3", "288", "2", "299.3 µV", "300.6 µV"
+   "3", "309", "3", "299.0 µV", "300.4 µV"
+   "3", "320", "4", "299.2 µV", "300.3 µV"
+   "4", "91", "1", "298.4 µV", "300.6 µV"
+   "4", "136", "2", "296.8 µV", "300.6 µV"
+   "4", "152", "3", "298.6 µV", "302.3 µV"
+   "4", "159", "4", "298.2 µV", "300.1 µV"
+   "5", "35", "1", "292.6 µV", "301.0 µV"
+   "5", "70", "2", "292.0 µV", "300.4 µV"
+   "5", "83", "3", "298.2 µV", "301.4 µV"
+   "5", "88", "4", "298.7 µV", "301.8 µV"
+   "6", "12", "1", "297.1 µV", "313.5 µV"
+   "6", "40", "2", "299.2 µV", "304.2 µV"
+   "6", "48", "3", "297.3 µV", "313.4 µV"
+   "7", "21", "2", "292.4 µV", "320.8 µV"
+   "7", "28", "3", "296.0 µV", "324.1 µV"
+   "8", "8", "2", "273.0 µV", "319.6 µV"
+   "8", "16", "3", "296.4 µV", "342.7 µV"
 
-Above about 35 pixels the star of ``k - 1`` switches at one end of the tracks
-would have to be widened or repeated along the array to hold 0.3 mV in
-maximum mode. The centroid drop grows with the track length alone and stays
-near 0.2 mV at the dict's limit of 400 pixels.
+Within one switch count a longer tile only adds a tap at the far end of one
+track, past which no current flows, so no drop of a shorter tile changes and
+the largest tile of the step is its worst. ``tests/cases/test_span.py``
+builds the largest tile of every step and holds it to 0.3 mV at every
+corner in both modes, and ``tests/cases/tile_dict.test`` refuses one pixel
+more. In centroid mode each open switch leaks up to 0.41 nA between group
+nets at 125 °C (see Merge switch), so a branch of four switches leaks about
+1.6 nA, 0.1 % of the sink current.
 
 Light shield and substrate ring
 -------------------------------

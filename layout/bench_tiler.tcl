@@ -1,11 +1,14 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build bench-tiler]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+source [file join $root layout tile_dict.tcl]
 file mkdir $build
+
+# two groups hold the track budget over the whole span of n
+set k 2
 
 puts [format "%6s %4s %8s %9s %14s" n k columns seconds "ms per column"]
 foreach n $argv {
-    set k 5
     set config [file join $build n${n}_k$k.tcl]
     set channel [open $config w]
     puts $channel "n $n k $k pitch 17.0 sink_current 1.5e-6"
@@ -22,7 +25,7 @@ foreach n $argv {
         exit 1
     }
 
-    # pixel and dummy columns plus 2k + 1 periphery columns
-    set columns [expr {$n + 2 + 2 * $k + 1}]
+    # pixel and dummy columns, decap, reference, sinks and switches
+    set columns [expr {$n + 2 + 2 + $k + ($k - 1) * [tile_dict::switches $n $k]}]
     puts [format "%6d %4d %8d %9.2f %14.1f" $n $k $columns $elapsed [expr {1000.0 * $elapsed / $columns}]]
 }

@@ -95,7 +95,9 @@ proc tile::place {leaf instance x y} {
 
 # pixel i sits in this column slot; the array starts after the periphery and the left dummy
 proc tile::slot {config i} {
-    expr {2 * [dict get $config k] + 2 + $i}
+    set k [dict get $config k]
+    set switches [tile_dict::switches [dict get $config n] $k]
+    expr {2 + $k + ($k - 1) * $switches + 1 + $i}
 }
 
 proc tile::column {leaf_prefix x} {
@@ -216,17 +218,22 @@ proc tile::draw {config} {
     for {set g 0} {$g < $k} {incr g} {
         place group_sink sink$g [expr {(2 + $g) * $pitch}] $base
     }
+    # with several switches on each branch, every branch gets one switch in each round, so that each
+    # group has a switch near the array, where the winner's current would otherwise run the length of
+    # the other groups' switches along its own track
     set merges {}
     set slot [expr {2 + $k}]
-    for {set g 0} {$g < $k} {incr g} {
-        if {$g == $centre} continue
-        place merge_switch merge$g [expr {$slot * $pitch}] $base
-        lappend merges $g $slot
-        incr slot
+    for {set j 0} {$j < [tile_dict::switches $n $k]} {incr j} {
+        for {set g 0} {$g < $k} {incr g} {
+            if {$g == $centre} continue
+            place merge_switch merge${g}_$j [expr {$slot * $pitch}] $base
+            lappend merges ${g}_$j $slot
+            incr slot
+        }
     }
 
     # array: a dummy at each end
-    set left [expr {(2 * $k + 1) * $pitch}]
+    set left [expr {([slot $config 0] - 1) * $pitch}]
     set right [expr {([slot $config $n] + 1) * $pitch}]
     column dummy0 $left
     for {set i 0} {$i < $n} {incr i} {
@@ -247,10 +254,11 @@ proc tile::draw {config} {
         dict lappend ends $g [tap tap_sink$g [at group_sink sink [expr {(2 + $g) * $pitch}] $base] [lindex $centres $g]]
     }
     set vr_clear [expr {[lindex [at merge_switch vr 0 $base] 3] + 0.25}]
-    foreach {g slot} $merges {
+    foreach {switch slot} $merges {
+        set g [lindex [split $switch _] 0]
         set x [expr {$slot * $pitch}]
-        dict lappend ends $g [tap tap_merge${g}a [at merge_switch sa $x $base] [lindex $centres $g] $vr_clear]
-        dict lappend ends $centre [tap tap_merge${g}b [at merge_switch sb $x $base] [lindex $centres $centre]]
+        dict lappend ends $g [tap tap_merge${switch}a [at merge_switch sa $x $base] [lindex $centres $g] $vr_clear]
+        dict lappend ends $centre [tap tap_merge${switch}b [at merge_switch sb $x $base] [lindex $centres $centre]]
     }
     for {set g 0} {$g < $k} {incr g} {
         lassign [lindex $tracks $g] y1 y2
@@ -400,6 +408,9 @@ proc tile::draw {config} {
 
     lassign $outline x1 y1 x2 y2
     property FIXED_BBOX "[expr {round($x1 * 200)}] [expr {round($y1 * 200)}] [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]"
+
+    # the dict goes with the layout, so that an analysis of the tile reads the dict it was built from
+    property tile_dict [dict remove $config name]
 }
 
 # the tile may use only cells whose names tile_dict refuses, and may not be one of the cells

@@ -5,10 +5,21 @@ if {![info exists ::rules::pitch]} {
 namespace eval tile_dict {
     variable keys {n k pitch sink_current}
 
-    # in centroid mode the group tracks drop about 0.2 mV at 400 pixels (ss, 125 C),
-    # and eight tracks fill the wta row
-    variable pixels {2 400}
-    variable groups {2 8}
+    # for each k, pairs of the largest n and the merge switches drawn in parallel on each
+    # branch of the star up to it; past the last pair the maximum-mode drop between group nets
+    # exceeds 0.3 mV at ss, 125 C even with more switches, because the track itself sets it.
+    # the pairs come from a bisection of n on make tracks (doc: Line detector tile, Longer tiles)
+    # and 400 is the tiler's own cap
+    variable spans {
+        2 {400 1}
+        3 {222 1 288 2 309 3 320 4}
+        4 {91 1 136 2 152 3 159 4}
+        5 {35 1 70 2 83 3 88 4}
+        6 {12 1 40 2 48 3}
+        7 {21 2 28 3}
+        8 {8 2 16 3}
+    }
+    variable least_pixels 2
 
     # output_load::load_plan keeps 19 strips over this span, so the pixel column and the
     # decap keep their heights and only the strip length follows the current
@@ -102,8 +113,8 @@ proc tile_dict::read {path} {
 
 proc tile_dict::check {dict} {
     variable keys
-    variable pixels
-    variable groups
+    variable spans
+    variable least_pixels
     variable currents
 
     if {![string is list $dict] || [llength $dict] % 2} {
@@ -143,20 +154,26 @@ proc tile_dict::check {dict} {
     }
 
     # pixels and groups
-    lassign $pixels low high
+    set groups [lsort -integer [dict keys $spans]]
     set value [dict get $given n]
     set n [integer $value]
-    if {$n eq "" || $n < $low || $n > $high} {
-        error "n: must be an integer from $low to $high, got [shown $value]"
+    if {$n eq "" || $n < $least_pixels} {
+        error "n: must be an integer of $least_pixels or more, got [shown $value]"
     }
-    dict set checked n $n
 
-    lassign $groups low high
+    set low [lindex $groups 0]
+    set high [lindex $groups end]
     set value [dict get $given k]
     set k [integer $value]
     if {$k eq "" || $k < $low || $k > min($high, $n)} {
         error "k: must be an integer from $low to $high and at most n ($n), got [shown $value]"
     }
+
+    set most [lindex [dict get $spans $k] end-1]
+    if {$n > $most} {
+        error "n: must be at most $most with k $k, where the group tracks hold the maximum-mode budget, got $n"
+    }
+    dict set checked n $n
     dict set checked k $k
 
     # pitch and sink current
@@ -176,4 +193,15 @@ proc tile_dict::check {dict} {
     dict set checked sink_current $value
 
     return $checked
+}
+
+# merge switches in parallel on each branch of the star, for a checked n and k
+proc tile_dict::switches {n k} {
+    variable spans
+    foreach {most count} [dict get $spans $k] {
+        if {$n <= $most} {
+            return $count
+        }
+    }
+    error "tile_dict: n $n is past the span of k $k"
 }

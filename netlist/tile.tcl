@@ -110,9 +110,11 @@ proc netlist::tile {dict} {
     for {set group 0} {$group < $k} {incr group} {
         append text "Xsink$group sink$group vbn VSS group_sink\n"
     }
+    set switches [tile_dict::switches $n $k]
     for {set group 0} {$group < $k} {incr group} {
-        if {$group != $centre} {
-            append text "Xmerge$group sink$group sink$centre vr VSS merge_switch\n"
+        if {$group == $centre} continue
+        for {set j 0} {$j < $switches} {incr j} {
+            append text "Xmerge${group}_$j sink$group sink$centre vr VSS merge_switch\n"
         }
     }
 

@@ -89,10 +89,11 @@ test ports {the default tile has the bit, out, bias and supply ports in order} -
     expr {[lindex [tile $default] 0] eq $expected}
 } -result 1
 
-foreach {n k} {20 5 21 5 2 2 400 8 9 3} {
-    test count-$n-$k "n $n k $k gives 4n + 8 + k + (k - 1) + 2 instances" -body {
+foreach {n k} {20 5 21 5 2 2 16 8 9 3 88 5 400 2} {
+    set switches [tile_dict::switches $n $k]
+    test count-$n-$k "n $n k $k gives 4n + 8 + k + $switches (k - 1) + 2 instances" -body {
         llength [lindex [tile [changed n $n k $k]] 1]
-    } -result [expr {4 * $n + 8 + $k + ($k - 1) + 2}]
+    } -result [expr {4 * $n + 8 + $k + $switches * ($k - 1) + 2}]
 }
 
 test leaf-ports {every instance has as many nodes as its leaf has ports} -body {
@@ -130,18 +131,22 @@ foreach {n k} {20 5 21 5} {
     } -result [list $n {}]
 }
 
-foreach k {2 5 8} {
-    test star-$k "the merge switches of k $k form a star on the centre group" -body {
+foreach {n k} {20 2 20 5 16 8 88 5} {
+    test star-$n-$k "the merge switches of n $n k $k form a star on the centre group" -body {
         set centre [expr {$k / 2}]
         set expected {}
         for {set group 0} {$group < $k} {incr group} {
             if {$group != $centre} {
-                lappend expected [list sink$group sink$centre vr VSS]
+                lappend expected {*}[lrepeat [tile_dict::switches $n $k] [list sink$group sink$centre vr VSS]]
             }
         }
-        expr {[lsort [nodes [lindex [tile [changed k $k]] 1] merge_switch]] eq [lsort $expected]}
+        expr {[lsort [nodes [lindex [tile [changed n $n k $k]] 1] merge_switch]] eq [lsort $expected]}
     } -result 1
 }
+
+test star-switch-counts {n 20 k 2, n 16 k 8 and n 88 k 5 take one, three and four switches on each branch} -body {
+    list [tile_dict::switches 20 2] [tile_dict::switches 16 8] [tile_dict::switches 88 5]
+} -result {1 3 4}
 
 test group-sinks {each group has one sink on vbn} -body {
     lsort [nodes [lindex [tile $default] 1] group_sink]

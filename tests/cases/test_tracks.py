@@ -119,8 +119,8 @@ def test_worst_refuses_a_drop_that_is_not_a_voltage(bad):
 # maximum mode, two tracks joined by one switch
 
 def test_maximum_mode_star_by_hand(tmp_path):
-    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0a": (3000, centre(0)), "tap0": (9000, centre(0)),
-            "tap_merge0b": (3000, centre(1)), "tap1": (7000, centre(1)), "tap_sink1": (12000, centre(1))}
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap0": (9000, centre(0)),
+            "tap_merge0_0b": (3000, centre(1)), "tap1": (7000, centre(1)), "tap_sink1": (12000, centre(1))}
     found = tracks.drops(network(tmp_path, layout([track(0), track(1)], taps), 2, 2, switch_ohm=10.0), "maximum", I)
     branch = 10.0 + 2 * VIA
 
@@ -133,8 +133,8 @@ def test_maximum_mode_star_by_hand(tmp_path):
 
 
 def test_centroid_mode_leaves_the_switch_open(tmp_path):
-    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0a": (3000, centre(0)), "tap0": (9000, centre(0)),
-            "tap2": (11000, centre(0)), "tap_merge0b": (3000, centre(1)), "tap1": (7000, centre(1)),
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap0": (9000, centre(0)),
+            "tap2": (11000, centre(0)), "tap_merge0_0b": (3000, centre(1)), "tap1": (7000, centre(1)),
             "tap3": (8000, centre(1)), "tap_sink1": (12000, centre(1))}
     found = tracks.drops(network(tmp_path, layout([track(0), track(1)], taps), 4, 2), "centroid", I)
     assert found[2] == pytest.approx(I * (resistance(2000) + VIA), rel=1e-9)
@@ -235,9 +235,10 @@ def test_drop_just_under_and_past_the_budget():
 
 def test_problems_name_the_mode_past_the_budget(tmp_path):
     row = tracks.study(tracks.read_layout(written(tmp_path, good_layout()), 2, 1), KIT, 10.0, I)
-    assert row["centroid_within"] and tracks.problems("tt", row) == []
+    row.update(tile="line", corner="tt")
+    assert row["centroid_within"] and tracks.problems(row) == []
     row.update(maximum_uv=300.1, maximum_winner=1, maximum_within=tracks.within(300.1e-6))
-    assert "maximum mode drops 300.1 uV at winner 1" in tracks.problems("tt", row)[0]
+    assert "line tt: maximum mode drops 300.1 uV at winner 1" in tracks.problems(row)[0]
 
 
 # kit
@@ -249,13 +250,118 @@ def test_kit_reads_metal3_and_vias_at_the_reference_temperature():
     assert hot.sheet == pytest.approx(0.0533 * (1 + 3.424e-3 * 95 - 7.739e-7 * 95 ** 2))
 
 
-# the built tile
+# several switches on one branch
 
-def test_built_tile():
-    if not tracks.LAYOUT.is_file():
-        pytest.fail(f"{tracks.LAYOUT} is missing (make tiles builds it)")
-    config = tracks.read_config()
-    drawn = tracks.read_layout(tracks.LAYOUT, config["n"], config["k"])
+def test_two_switches_halve_the_branch_by_hand(tmp_path):
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap_merge0_1a": (3000, centre(0)),
+            "tap0": (9000, centre(0)), "tap_merge0_0b": (3000, centre(1)), "tap_merge0_1b": (3000, centre(1)),
+            "tap1": (7000, centre(1)), "tap_sink1": (12000, centre(1))}
+    drawn = tracks.read_layout(written(tmp_path, layout([track(0), track(1)], taps)), 2, 2)
+    assert tracks.switches_per_branch(drawn) == 2
+    found = tracks.drops(tracks.Network(drawn, KIT, 10.0), "maximum", I)
+    branch = (10.0 + 2 * VIA) / 2
+    assert found[0] == pytest.approx(2 * I * VIA + 2 * I * resistance(6000) + I * branch + I * resistance(4000), rel=1e-9)
+
+
+def test_switch_without_its_other_tap_raises(tmp_path):
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap_merge0_1a": (3500, centre(0)),
+            "tap0": (9000, centre(0)), "tap_merge0_0b": (3000, centre(1)), "tap1": (7000, centre(1)),
+            "tap_sink1": (12000, centre(1))}
+    with pytest.raises(tracks.LayoutError, match="tap_merge0_1b"):
+        tracks.read_layout(written(tmp_path, layout([track(0), track(1)], taps)), 2, 2)
+
+
+def test_branches_with_unequal_switch_counts_raise(tmp_path):
+    taps = {"tap_sink0": (1000, centre(0)), "tap_sink1": (1200, centre(1)), "tap_sink2": (1400, centre(2)),
+            "tap0": (9000, centre(0)), "tap1": (9200, centre(1)), "tap2": (9400, centre(2))}
+    for name, x in (("0_0", 3000), ("0_1", 3200), ("2_0", 3400)):
+        group = int(name[0])
+        taps[f"tap_merge{name}a"] = (x, centre(group))
+        taps[f"tap_merge{name}b"] = (x, centre(1))
+    drawn = tracks.read_layout(written(tmp_path, layout([track(0), track(1), track(2)], taps)), 3, 3)
+    with pytest.raises(tracks.LayoutError, match="not one count"):
+        tracks.switches_per_branch(drawn)
+
+
+# centroid mode without competitors
+
+def test_a_pixel_alone_in_its_group_is_left_out_of_centroid_mode(tmp_path):
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap0": (9000, centre(0)),
+            "tap2": (11000, centre(0)), "tap_merge0_0b": (3000, centre(1)), "tap1": (7000, centre(1)),
+            "tap_sink1": (12000, centre(1))}
+    found = tracks.drops(network(tmp_path, layout([track(0), track(1)], taps), 3, 2), "centroid", I)
+    assert sorted(found) == [0, 2]
+
+
+def test_one_pixel_per_group_has_no_centroid_offset(tmp_path):
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap0": (9000, centre(0)),
+            "tap_merge0_0b": (3000, centre(1)), "tap1": (7000, centre(1)), "tap_sink1": (12000, centre(1))}
+    row = tracks.study(tracks.read_layout(written(tmp_path, layout([track(0), track(1)], taps)), 2, 2), KIT, 10.0, I)
+    assert (row["centroid_uv"], row["centroid_within"]) == (0.0, True)
+    assert row["maximum_uv"] > 0
+
+
+# the dict inside the layout
+
+def with_dict(text, words="n 2 k 1 pitch 17.0 sink_current 1.6e-6"):
+    return text.replace("<< end >>", f"<< properties >>\nstring FIXED_BBOX 0 0 100 100\nstring tile_dict {words}\n<< end >>")
+
+
+def test_config_is_read_from_the_layout(tmp_path):
+    path = written(tmp_path, with_dict(good_layout(), "n 2 k 2 pitch 17.0 sink_current 1.6e-6"))
+    assert tracks.read_config(path) == {"n": 2, "k": 2, "sink_current": 1.6e-6}
+
+
+@pytest.mark.parametrize("words", ["", "n 2 k 2 pitch 17.0", "n 2 k 2 pitch 17.0 sink_current 1.6uA",
+                                   "n two k 2 pitch 17.0 sink_current 1.6e-6", "n 2 k 3 pitch 17.0 sink_current 1.6e-6"])
+def test_garbled_layout_dict_raises(tmp_path, words):
+    with pytest.raises(tracks.LayoutError):
+        tracks.read_config(written(tmp_path, with_dict(good_layout(), words)))
+
+
+def test_layout_without_a_dict_raises(tmp_path):
+    with pytest.raises(tracks.LayoutError, match="0 tile_dict"):
+        tracks.read_config(written(tmp_path, good_layout()))
+
+
+def test_main_analyses_the_given_tile_at_its_own_current(tmp_path, capsys, monkeypatch):
+    # winner 2 sends 1.6 uA along 8000 units of track 0 to its sink, past tap 0
+    taps = {"tap_sink0": (1000, centre(0)), "tap_merge0_0a": (3000, centre(0)), "tap0": (4000, centre(0)),
+            "tap2": (12000, centre(0)), "tap_merge0_0b": (3000, centre(1)), "tap1": (7000, centre(1)),
+            "tap_sink1": (12000, centre(1))}
+    path = written(tmp_path, with_dict(layout([track(0), track(1)], taps), "n 3 k 2 pitch 17.0 sink_current 1.6e-6"))
+    monkeypatch.setattr(tracks, "read_kit", lambda corner: KIT)
+    tracks.main(["--layout", str(path), "--corners", "tt"])
+    assert "tile" in capsys.readouterr().out
+    row = tracks.tile_rows(path, kit.corners(), ["tt"], {"tt": 10.0})[0]
+    assert row["centroid_uv"] == pytest.approx(1e6 * 1.6e-6 * (resistance(8000) + VIA), rel=1e-9)
+    assert (row["tile"], row["n"], row["k"], row["sink_ua"], row["switches"]) == ("tile", 3, 2, pytest.approx(1.6), 1)
+
+
+def test_a_partial_run_writes_no_table(tmp_path):
+    with pytest.raises(SystemExit, match="every corner"):
+        tracks.main(["--corners", "tt", "--csv", str(tmp_path / "tracks.csv")])
+    assert not (tmp_path / "tracks.csv").exists()
+
+
+# the built tiles
+
+TILES = ("line_detector", "n21_k5")
+
+
+def built(tile):
+    path = ROOT / "build" / "tile" / tile / f"{tile}.mag"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing (make tiles builds it)")
+    return path
+
+
+@pytest.mark.parametrize("tile", TILES)
+def test_built_tile(tile):
+    path = built(tile)
+    config = tracks.read_config(path)
+    assert config == {"n": 21 if tile == "n21_k5" else 20, "k": 5, "sink_current": 1.5e-6}
+    drawn = tracks.read_layout(path, config["n"], config["k"])
     assert {tap.via1_cuts for tap in drawn.taps.values() if tap.kind == "pixel"} == {9}
     assert drawn.via2_cuts == 6
     assert sorted(drawn.twins) == list(range(config["k"]))
@@ -264,13 +370,16 @@ def test_built_tile():
     assert row["centroid_winner"] >= config["n"] - config["k"]
 
 
-def test_built_tile_holds_the_budget_at_every_corner():
-    if not tracks.LAYOUT.is_file():
-        pytest.fail(f"{tracks.LAYOUT} is missing (make tiles builds it)")
-    config = tracks.read_config()
-    drawn = tracks.read_layout(tracks.LAYOUT, config["n"], config["k"])
+@pytest.mark.parametrize("tile", TILES)
+def test_built_tile_holds_the_budget_at_every_corner(tile):
+    rows = tracks.tile_rows(built(tile), kit.corners(), list(kit.corners()),
+                            tracks.read_switches(tracks.SWITCHES, list(kit.corners())))
+    for row in rows:
+        assert row["centroid_within"] and row["maximum_within"], row
+
+
+def test_committed_table_matches_the_built_tiles():
     table = kit.corners()
-    switches = tracks.read_switches(tracks.SWITCHES, list(table))
-    for name, corner in table.items():
-        row = tracks.study(drawn, tracks.read_kit(corner), switches[name], config["sink_current"])
-        assert row["centroid_within"] and row["maximum_within"], (name, row)
+    rows = [row for tile in TILES for row in tracks.tile_rows(built(tile), table, list(table),
+                                                              tracks.read_switches(tracks.SWITCHES, list(table)))]
+    assert tracks.write_table(rows, None) == tracks.CSV.read_text().rstrip("\n")

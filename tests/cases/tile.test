@@ -150,7 +150,8 @@ foreach {name text} {
         set config [dict create name $name {*}$text]
         set netlist [netlist::tile $config]
         set instances [regexp -all -line {^X} [string range $netlist [string last .subckt $netlist] end]]
-        set taps [expr {[dict get $config n] + 3 * [dict get $config k] - 2}]
+        set k [dict get $config k]
+        set taps [expr {[dict get $config n] + $k + 2 * ($k - 1) * [tile_dict::switches [dict get $config n] $k]}]
         expr {[uses [file join $scratch $name build tile $name $name.mag]] - $taps == $instances}
     } -result 1
 }

@@ -43,8 +43,6 @@ test comments {comment lines are skipped} -body {
 
 foreach {label changes} {
     fewest-pixels {n 2 k 2}
-    most-pixels {n 400}
-    most-groups {k 8}
     lowest-current {sink_current 1.49e-6}
     highest-current {sink_current 1.65e-6}
 } {
@@ -52,6 +50,38 @@ foreach {label changes} {
         dict get [tile_dict::check [changed {*}$changes]] {*}[lindex $changes 0]
     } -result [lindex $changes 1]
 }
+
+# spans of n for each k
+dict for {k pairs} $tile_dict::spans {
+    set most [lindex $pairs end-1]
+    test most-pixels-$k "n $most is the most accepted with k $k" -body {
+        dict get [tile_dict::check [changed n $most k $k]] n
+    } -result $most
+
+    test too-many-pixels-$k "n [expr {$most + 1}] is refused with k $k" -body {
+        refusal {tile_dict::check [changed n [expr {$most + 1}] k $k]}
+    } -result {1 n}
+
+    test fewest-pixels-$k "n = k is accepted" -body {
+        dict get [tile_dict::check [changed n $k k $k]] k
+    } -result $k
+
+    # switch counts rise with n and stay the same inside each step
+    set previous 0
+    set low $k
+    foreach {high count} $pairs {
+        test switches-$k-$high "[tile_dict::switches $low $k] switches from n $low to $high with k $k" -body {
+            list [expr {$count > $previous}] [tile_dict::switches $low $k] [tile_dict::switches $high $k]
+        } -result [list 1 $count $count]
+        set previous $count
+        set low [expr {$high + 1}]
+    }
+}
+
+test switches-past-the-span {a switch count past the span is an error} -body {
+    set k [lindex [dict keys $tile_dict::spans] 0]
+    refusal {tile_dict::switches [expr {[lindex [dict get $tile_dict::spans $k] end-1] + 1}] $k}
+} -result {1 tile_dict}
 
 # missing and unknown keys
 foreach key {n k pitch sink_current} {
@@ -75,9 +105,7 @@ test name-in-file {the file cannot set the name} -body {
 # just outside each range
 foreach {label changes key} {
     too-few-pixels {n 1} n
-    too-many-pixels {n 401} n
     too-few-groups {k 1} k
-    too-many-groups {k 9} k
     more-groups-than-pixels {n 3 k 4} k
     pitch-low {pitch 16.99} pitch
     pitch-high {pitch 17.01} pitch
@@ -89,9 +117,21 @@ foreach {label changes key} {
     } -result [list 1 $key]
 }
 
+test too-many-groups {one group more than the spans hold is refused} -body {
+    set k [expr {[tcl::mathfunc::max {*}[dict keys $tile_dict::spans]] + 1}]
+    refusal {tile_dict::check [changed n 40 k $k]}
+} -result {1 k}
+
 test k-message {the message gives the range and the value} -body {
     tile_dict::check [changed k 21]
-} -returnCodes error -result {k: must be an integer from 2 to 8 and at most n (20), got 21}
+} -returnCodes error -result [format {k: must be an integer from 2 to %d and at most n (20), got 21} \
+    [tcl::mathfunc::max {*}[dict keys $tile_dict::spans]]]
+
+test n-message {the message names the bound of n for the given k} -body {
+    set most [lindex [dict get $tile_dict::spans 5] end-1]
+    tile_dict::check [changed n [expr {$most + 1}]]
+} -returnCodes error -result [format {n: must be at most %d with k 5, where the group tracks hold the maximum-mode budget, got %d} \
+    [lindex [dict get $tile_dict::spans 5] end-1] [expr {[lindex [dict get $tile_dict::spans 5] end-1] + 1}]]
 
 # garbled values
 foreach {label changes key} {
@@ -114,8 +154,8 @@ foreach {label changes key} {
 }
 
 test leading-zeros {leading zeros are read as decimal} -body {
-    dict get [tile_dict::check [changed n 020 k 08]] n
-} -result 20
+    dict get [tile_dict::check [changed n 016 k 08]] n
+} -result 16
 
 # names of cells whose views a tile would replace, taken from the leaves that the Makefile builds
 set channel [open [file join $root Makefile]]
