@@ -3,7 +3,10 @@ Design review
 
 This table follows the findings of the review of the line detector
 architecture (DR1 to DR7), of the review of the output buffer and the light
-shield (DR8 and DR9) and the cases of its second review (SR1 and SR2).
+shield (DR8 and DR9), the cases of its second review (SR1 and SR2) and the
+tiler's rows of the review of the tile and the WTA loop (DR15 to DR17). The
+rows of that review on the WTA loop itself (DR10 to DR14) are not in the
+table yet, because the loop study that answers them is not built.
 Each row gives the failing case, the fix taken into the design, and the run
 or test that covers it. Where the part is not built yet, the row names the
 step of the order of work in which it will be, and the item stands in
@@ -188,3 +191,67 @@ step of the order of work in which it will be, and the item stands in
        at 1 µm less one grid unit from a photo region. The shield adds about
        4 fF from the mirror's MIM plate to ``VSS`` (10.9 fF against 6.9 fF of
        wiring on the follower's gate node in signoff's extraction).
+   * - DR15
+     - high
+     - A tile dict named ``output_load.tcl`` (or ``sink_tap.tcl``) built
+       with exit 0, replaced the leaf's GDS and LEF that signoff reads, and
+       its schematic instantiated itself.
+     - The dict check refuses every leaf, strip and tap-cell name, in any
+       case, and any name that is not a plain identifier, on one line that
+       names the key ``name``. The tiler checks the dict again and, before
+       it saves anything, refuses a tile named after a cell it drew or one
+       that uses a cell the check does not know (see Line detector tile).
+     - Done: ``tests/cases/tile_dict.test`` (every leaf, strip and tap name
+       refused, the list held to the Makefile's leaves),
+       ``tests/cases/tile.test`` (the tiler run on ``output_load.tcl`` and
+       on ``sink_tap.tcl`` exits 1 on one line and writes nothing, its own
+       guard refuses with the dict check's lists emptied, and the cells that
+       a tile writes beside itself are exactly the known ones) and
+       ``tests/cases/netlist.test`` (the writer refuses the same names).
+   * - DR16
+     - medium
+     - The dict accepted n up to 400, but the maximum-mode drop between group
+       nets was 305 µV at n = 40, k = 5 and 1.0 mV at n = 320 (ss, 125 °C)
+       against 300 µV, and k = 8 failed at n = 20 (523 µV). The track
+       analysis read only the default dict.
+     - The tiler draws one to four merge switches on each branch of the star,
+       placed in rounds, and bounds n for each k where the tracks themselves
+       pass the budget (k = 5 up to 88 pixels, k = 2 up to the tiler's cap of
+       400, k = 8 up to 16). The tiler writes the dict into the layout, and
+       ``make tracks`` reads it from every tile it is given.
+     - Done: ``make tracks`` on ``line_detector`` and ``n21_k5`` (run of
+       2026-12-20, at most 255 µV and 264 µV), ``tests/cases/test_span.py``
+       (the largest tile of every switch count holds 0.3 mV at every corner)
+       and ``tests/cases/tile_dict.test`` (one pixel more is refused). The
+       spans themselves come from a bisection outside CI on the same day
+       (see Line detector tile, Longer tiles).
+   * - DR17
+     - medium
+     - The tile's LEF had ORIGIN 2.3 2.3: OpenROAD applied it and a GDS merge
+       in the flow's style did not, so the merged tile landed 2.3 µm off,
+       with routed metal over its own (shorts). Nothing blocked routing over
+       the photodiodes (19 µm² of metal4 routed over them), and every pin
+       was INOUT.
+     - The tiler moves the finished cell so that its lower left is at (0, 0)
+       before it writes any view. The LEF is written pin-only with routing
+       blockages on li1 and metal1 to metal5 over the array above the output
+       row, the decap and the reference, and ``bit`` and ``out`` are outputs,
+       ``ibias`` and ``vr`` inputs.
+     - Done: ``tests/cases/test_tile_lef.py`` on both built LEFs (origin,
+       size, every pin's place and direction, every photo region with 1 µm
+       and every mirror and WTA leaf under obstructions on every layer). The
+       LEF placed and routed in OpenROAD outside CI on 2026-12-20 had no
+       violation and no metal over the photo regions (see Line detector
+       tile, Macro).
+
+Corrections
+-----------
+
+The review of the output buffer and the light shield gave 175 µm of
+``res_xhigh_po_0p35`` as 1.00 MΩ at tt and 0.88 MΩ at ff and 125 °C. The
+1.00 MΩ came from the plain ngspice library, which uses the drawn width and
+does not move the resistor with the process corner. With the models that
+signoff simulates, the strip has an effective width of 0.271 µm, so 175 µm
+is 1.29 MΩ at tt, 1.10 MΩ at the low and 1.48 MΩ at the high resistance
+corner, and 0.87 MΩ at ff and 125 °C once the model's temperature
+coefficient of the body is applied (see Output mirror and load).

@@ -279,6 +279,11 @@ more. In centroid mode each open switch leaks up to 0.41 nA between group
 nets at 125 °C (see Merge switch), so a branch of four switches leaks about
 1.6 nA, 0.1 % of the sink current.
 
+The tiles of n = 88, k = 5 (four switches on each branch) and of n = 16,
+k = 8 (three) passed signoff's DRC with density, LVS (4450 and 930 devices
+match) and LEF in a run outside CI with their own configuration on
+2026-12-20, and the rule script reports both clean.
+
 Light shield and substrate ring
 -------------------------------
 
@@ -454,22 +459,27 @@ only the rule script sees it.
 Tiler run time
 --------------
 
-``make bench-tiler`` builds tiles of n = 20 to 320 with k = 5 in
-``build/bench-tiler`` and times each Magic run, leaves included. It is not run
-in CI. Run of 2026-12-20 on the 8-core build machine, one tile at a time:
+``make bench-tiler`` builds tiles of n = 20 to 320 with k = 2, the only
+group count whose span reaches 320, in ``build/bench-tiler`` and times each
+Magic run, leaves included. It is not run in CI. The second run of
+2026-12-20 on the 8-core build machine, one tile at a time, after the origin
+move, the blockages and the pin-only LEF were added, ran beside a signoff
+DRC run of two other tiles:
 
 .. csv-table::
    :header-rows: 1
 
    "n", "Columns", "Seconds", "Milliseconds per column"
-   "20", "33", "1.81", "54.8"
-   "40", "53", "1.81", "34.2"
-   "80", "93", "3.96", "42.5"
-   "160", "173", "9.14", "52.8"
-   "320", "333", "30.06", "90.3"
+   "20", "27", "1.27", "47.1"
+   "40", "47", "2.55", "54.3"
+   "80", "87", "3.92", "45.0"
+   "160", "167", "13.53", "81.0"
+   "320", "327", "36.13", "110.5"
 
-About 1.5 s is the fixed cost of drawing the leaves. Beyond n = 80 the time
-per column grows with n, so the build is worse than linear in the column
-count. A profiling run of the n = 320 tile on the same day spent 3.9 s on
-drawing, 7.7 s in ``gds write`` and 16.1 s in ``lef write``, so the growth
-comes from Magic's writers rather than from the tiler's own steps.
+The first run of the same day, with k = 5 and before those changes, gave
+1.81 s for 20 pixels and 30.06 s for 320 on an idle machine. About 1.5 s is
+the fixed cost of drawing the leaves. Beyond n = 80 the time per column
+grows with n, so the build is worse than linear in the column count. A
+profiling run of the old n = 320 tile spent 3.9 s on drawing, 7.7 s in
+``gds write`` and 16.1 s in ``lef write``, so the growth comes from Magic's
+writers rather than from the tiler's own steps.
