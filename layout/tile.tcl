@@ -218,6 +218,7 @@ proc tile::draw {config} {
     for {set g 0} {$g < $k} {incr g} {
         place group_sink sink$g [expr {(2 + $g) * $pitch}] $base
     }
+
     # with several switches on each branch, every branch gets one switch in each round, so that each
     # group has a switch near the array, where the winner's current would otherwise run the length of
     # the other groups' switches along its own track
