@@ -197,7 +197,8 @@ step of the order of work in which it will be, and the item stands in
        with exit 0, replaced the leaf's GDS and LEF that signoff reads, and
        its schematic instantiated itself.
      - The dict check refuses every leaf, strip and tap-cell name, in any
-       case, and any name that is not a plain identifier, on one line that
+       case, every name in the kit's ``sky130_`` names, and any name that is
+       not a plain identifier, on one line that
        names the key ``name``. The tiler checks the dict again and, before
        it saves anything, refuses a tile named after a cell it drew or one
        that uses a cell the check does not know (see Line detector tile).

@@ -68,7 +68,9 @@ letters, digits and underscores that does not begin with a digit. A name
 that matches a leaf (``output_load``), a leaf's strip (``output_load_strip``)
 or the tiler's tap cell ``sink_tap`` is refused as well, in any case, because
 the tile would replace that cell's views in ``build/`` or clash with it in
-its own GDS, and SPICE ignores case. The leaves and the tap cell are listed in
+its own GDS, and SPICE ignores case. A name that begins with ``sky130_`` is
+refused too, because the kit's subcircuits lie there and a tile could shadow
+one of them in LVS. The leaves and the tap cell are listed in
 ``layout/tile_dict.tcl``. The tiler checks the dict again itself and, before
 it saves anything, refuses a tile that is named after a cell it drew or that
 uses a cell missing from that list, so that a new cell of the tiler cannot

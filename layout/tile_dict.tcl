@@ -150,6 +150,11 @@ proc tile_dict::check {dict} {
                 error "name: $name is taken by the $kind $cell, and a tile of that name would replace its views"
             }
         }
+
+        # the kit's subcircuits share one prefix, and a tile under it would shadow one of them in LVS
+        if {[string match -nocase sky130_* $name]} {
+            error "name: $name lies in the kit's sky130_ names, where a tile could shadow a kit device"
+        }
         dict set checked name $name
     }
 

@@ -186,6 +186,16 @@ test taken-file {a config file named after a leaf is refused by name} -body {
     refusal {tile_dict::read [config output_load.tcl $default]}
 } -result {1 name}
 
+foreach name {sky130_fd_pr__nfet_01v8 SKY130_tile} {
+    test kit-name-$name "a tile named $name in the kit's names is refused by name" -body {
+        refusal {tile_dict::check [changed name $name]}
+    } -result {1 name}
+}
+
+test kit-like-name {a name that only contains sky130 is accepted} -body {
+    dict get [tile_dict::check [changed name line_sky130]] name
+} -result line_sky130
+
 test taken-message {the message names the cell} -body {
     tile_dict::check [changed name bias_decap_strip]
 } -returnCodes error -result {name: bias_decap_strip is taken by the strip bias_decap_strip, and a tile of that name would replace its views}
