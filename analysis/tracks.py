@@ -20,6 +20,10 @@ COLUMNS = ("tile,n,k,sink_ua,switches,corner,rsh_mohm,via_pixel_ohm,switch_ohm,b
            "centroid_uv,centroid_winner,centroid_within,maximum_uv,maximum_winner,maximum_within")
 
 BUDGET_V = 0.3e-3
+
+# merge_switch.csv comes from signoff's extraction, which has no wire resistance; magic's resistance
+# extraction of the cell adds 5.4 ohm between its pins at ss, 125 C, and it is added at every corner
+SWITCH_WIRING_OHM = 5.4
 LAMBDA_UM = 0.01
 MODES = ("centroid", "maximum")
 
@@ -540,7 +544,8 @@ def tile_rows(path, table, names, switches):
     layout = read_layout(path, config["n"], config["k"])
     tile = {"tile": Path(path).stem, "n": config["n"], "k": config["k"], "sink_ua": 1e6 * config["sink_current"],
             "switches": switches_per_branch(layout)}
-    return [{**tile, "corner": name, **study(layout, read_kit(table[name]), switches[name], config["sink_current"])}
+    return [{**tile, "corner": name,
+             **study(layout, read_kit(table[name]), switches[name] + SWITCH_WIRING_OHM, config["sink_current"])}
             for name in names]
 
 

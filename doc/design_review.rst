@@ -53,10 +53,10 @@ step of the order of work in which it will be, and the item stands in
        its tests, and ``make merge_switch`` on the extracted switch, run of
        2026-12-19 (0.173 mV with the switch's own wire resistance, from a
        resistance extraction outside signoff). ``make tracks`` on the built
-       tile, run of 2026-12-20 (see Line detector tile), gives at most
-       11.5 µV in centroid mode and 105 µV to 255 µV in maximum mode
-       between the winner and any other element, switches, tracks and vias
-       together. Open: the ``resolution`` bench (step 4).
+       tile, with that wiring added to every switch, run of 2026-12-20 (see
+       Line detector tile), gives at most 11.5 µV in centroid mode and
+       145 µV to 296 µV in maximum mode between the winner and any other
+       element, switches, tracks and vias together. Open: the ``resolution`` bench (step 4).
    * - DR3
      - high
      - A plain diode-connected input mirror large enough for row 3 settles
@@ -216,12 +216,14 @@ step of the order of work in which it will be, and the item stands in
        against 300 µV, and k = 8 failed at n = 20 (523 µV). The track
        analysis read only the default dict.
      - The tiler draws one to four merge switches on each branch of the star,
-       placed in rounds, and bounds n for each k where the tracks themselves
-       pass the budget (k = 5 up to 88 pixels, k = 2 up to the tiler's cap of
-       400, k = 8 up to 16). The tiler writes the dict into the layout, and
-       ``make tracks`` reads it from every tile it is given.
-     - Done: ``make tracks`` on ``line_detector`` and ``n21_k5`` (run of
-       2026-12-20, at most 255 µV and 264 µV), ``tests/cases/test_span.py``
+       placed in rounds, and bounds n for each k where the drop, with the
+       switches' own wiring, passes the budget (k = 5 up to 84 pixels, k = 2
+       up to the tiler's cap of 400, k = 8 up to 15). The tiler writes the
+       dict into the layout, and ``make tracks`` reads it from every tile it
+       is given.
+     - Done: ``make tracks`` on ``line_detector`` (one switch on each branch)
+       and ``n21_k5`` (two), run of 2026-12-20, at most 296 µV and 196 µV,
+       ``tests/cases/test_span.py``
        (the largest tile of every switch count holds 0.3 mV at every corner)
        and ``tests/cases/tile_dict.test`` (one pixel more is refused). The
        spans themselves come from a bisection outside CI on the same day

@@ -50,14 +50,14 @@ set by the track budget (``tile_dict::spans``):
 
    "``k``", "Switches on each branch, by ``n``", "Largest ``n``"
    "2", "1 up to 400", "400"
-   "3", "1 up to 222, 2 up to 288, 3 up to 309, 4 up to 320", "320"
-   "4", "1 up to 91, 2 up to 136, 3 up to 152, 4 up to 159", "159"
-   "5", "1 up to 35, 2 up to 70, 3 up to 83, 4 up to 88", "88"
-   "6", "1 up to 12, 2 up to 40, 3 up to 48", "48"
-   "7", "2 up to 21, 3 up to 28", "28"
-   "8", "2 up to 8, 3 up to 16", "16"
+   "3", "1 up to 192, 2 up to 273, 3 up to 300, 4 up to 312", "312"
+   "4", "1 up to 68, 2 up to 127, 3 up to 144, 4 up to 153", "153"
+   "5", "1 up to 20, 2 up to 65, 3 up to 78, 4 up to 84", "84"
+   "6", "2 up to 30, 3 up to 42, 4 up to 48", "48"
+   "7", "2 up to 14, 3 up to 21, 4 up to 28", "28"
+   "8", "3 up to 8, 4 up to 15", "15"
 
-The default tile and ``n21_k5`` keep one switch on each branch. 400 pixels
+The default tile keeps one switch on each branch, and ``n21_k5`` has two. 400 pixels
 is the tiler's own cap, because its build time grows faster than the column
 count (see Tiler run time). The load length follows
 ``sink_current`` within its span (l = 11.89 µm per strip at 1.5 µA). Only
@@ -197,7 +197,11 @@ build/tile/NAME/NAME.mag``). It reads the tracks, their metal4 twins and the
 taps from the layout, takes the metal3 and metal4 sheet resistances and the
 via resistances with their temperature coefficients from the kit's models at
 each corner, and each switch's on-resistance from
-``analysis/merge_switch.csv`` with the vias of both its taps. It solves the
+``analysis/merge_switch.csv`` with the vias of both its taps. That table
+comes from signoff's extraction, which has no wire resistance, so the
+analysis adds the 5.4 Ω that Magic's resistance extraction finds inside the
+switch at ss, 125 °C (see Merge switch) at every corner, an upper estimate.
+It solves the
 network for a winner at every pixel. In centroid mode the winner's own group
 sink takes ``sink_current``, and the figure is the largest difference to
 another tap of its group (a pixel alone in its group has none). In maximum
@@ -209,17 +213,20 @@ the run of ``make tracks`` of 2026-12-20.
 .. csv-table::
    :header-rows: 1
 
-   "Corner", "Metal3 sheet", "Pixel tap vias", "Switch with its taps", "``line_detector`` centroid", "``line_detector`` maximum", "``n21_k5`` centroid", "``n21_k5`` maximum"
-   "tt", "46.5 mΩ", "1.06 Ω", "14.95 Ω", "6.5 µV", "159 µV", "8.2 µV", "165 µV"
-   "ss, -40 °C", "40.3 mΩ", "2.08 Ω", "16.90 Ω", "7.4 µV", "176 µV", "8.8 µV", "181 µV"
-   "ss, 125 °C", "70.3 mΩ", "2.70 Ω", "23.51 Ω", "11.5 µV", "255 µV", "14.0 µV", "264 µV"
-   "ff, -40 °C", "30.8 mΩ", "0.46 Ω", "10.05 Ω", "4.0 µV", "105 µV", "5.1 µV", "108 µV"
-   "ff, 125 °C", "53.7 mΩ", "0.60 Ω", "18.41 Ω", "6.6 µV", "187 µV", "8.5 µV", "194 µV"
+   "Corner", "Metal3 sheet", "Pixel tap vias", "Switch with its wiring", "Switch, wiring and taps", "``line_detector`` centroid", "``line_detector`` maximum", "``n21_k5`` centroid", "``n21_k5`` maximum"
+   "tt", "46.5 mΩ", "1.06 Ω", "18.08 Ω", "20.35 Ω", "6.5 µV", "199 µV", "8.2 µV", "129 µV"
+   "ss, -40 °C", "40.3 mΩ", "2.08 Ω", "17.79 Ω", "22.30 Ω", "7.4 µV", "217 µV", "8.8 µV", "138 µV"
+   "ss, 125 °C", "70.3 mΩ", "2.70 Ω", "23.10 Ω", "28.91 Ω", "11.5 µV", "296 µV", "14.0 µV", "196 µV"
+   "ff, -40 °C", "30.8 mΩ", "0.46 Ω", "14.45 Ω", "15.45 Ω", "4.0 µV", "145 µV", "5.0 µV", "91 µV"
+   "ff, 125 °C", "53.6 mΩ", "0.60 Ω", "22.52 Ω", "23.81 Ω", "6.6 µV", "228 µV", "8.5 µV", "145 µV"
 
+``n21_k5`` holds two switches on each branch and ``line_detector`` one.
 The worst centroid winner of ``line_detector`` is pixel 15 and its worst
 maximum-mode winner is pixel 19, the pixel farthest from the switches (pixel
 20 of ``n21_k5``). The switch of its group carries four sink currents, and
-it and its taps make up about half of the maximum-mode drop.
+it, its wiring and its taps make up about 60 % of the maximum-mode drop.
+Without the switch's wiring the same tile drops 255 µV at ss, 125 °C (the
+first run of ``make tracks`` on 2026-12-20).
 ``tests/cases/test_tracks.py`` checks the solver against a hand calculation
 of one winner on one track, with and without a twin, a two-track star with
 one and with two switches, and checks that both built tiles hold 0.3 mV at
@@ -229,8 +236,8 @@ Longer tiles
 ~~~~~~~~~~~~
 
 With one switch on each branch the maximum-mode drop of a ``k = 5`` tile
-passes 0.3 mV above 35 pixels (305 µV at n = 40 and 1.0 mV at n = 320,
-ss, 125 °C). The tracks cannot be widened, because the ``k`` tracks share
+passes 0.3 mV above 20 pixels once the switch's wiring is counted (above 35
+without it, with 305 µV at n = 40 and 1.0 mV at n = 320, ss, 125 °C). The tracks cannot be widened, because the ``k`` tracks share
 the 11.5 µm band of the WTA row, so the tiler scales the switches. Each
 further switch on a branch takes part of the branch current, and the rounds
 bring a switch of every group next to the array. The switch term then falls
@@ -241,36 +248,39 @@ grows, so the span narrows quickly with ``k``.
 The spans were found on 2026-12-20, outside CI, by building tiles with one
 to four switches on each branch and bisecting ``n`` for each ``k`` and
 switch count on the worst maximum-mode drop of ``analysis/tracks.py`` over
-the five corners. Every bound is set at ss, 125 °C. A fourth switch gives
-nothing more for ``k = 6`` to 8 (the same bound as with three), and with
-``k = 7`` or 8 a tile needs two switches from its smallest size. ``k = 2``
-holds the budget with one switch up to the cap. The largest tile of each step
-gives, at ss, 125 °C:
+the five corners, with the switch's wiring. Every bound is set at ss,
+125 °C. ``k = 6`` and 7 need two switches from their smallest tile and
+``k = 8`` three. ``k = 2`` holds the budget with one switch up to the cap.
+Without the wiring, a fourth switch gave nothing more than a third for
+``k = 6`` to 8, because the track then sets the drop (bounds of 48, 28 and
+16 pixels in both cases), so no fifth switch was tried. The largest tile of
+each step gives, at ss, 125 °C:
 
 .. csv-table::
    :header-rows: 1
 
    "``k``", "``n``", "Switches", "Maximum-mode drop", "One pixel more, same switches"
-   "2", "400", "1", "180.4 µV", "--"
-   "3", "222", "1", "298.8 µV", "300.2 µV"
-   "3", "288", "2", "299.3 µV", "300.6 µV"
-   "3", "309", "3", "299.0 µV", "300.4 µV"
-   "3", "320", "4", "299.2 µV", "300.3 µV"
-   "4", "91", "1", "298.4 µV", "300.6 µV"
-   "4", "136", "2", "296.8 µV", "300.6 µV"
-   "4", "152", "3", "298.6 µV", "302.3 µV"
-   "4", "159", "4", "298.2 µV", "300.1 µV"
-   "5", "35", "1", "292.6 µV", "301.0 µV"
-   "5", "70", "2", "292.0 µV", "300.4 µV"
-   "5", "83", "3", "298.2 µV", "301.4 µV"
-   "5", "88", "4", "298.7 µV", "301.8 µV"
-   "6", "12", "1", "297.1 µV", "313.5 µV"
-   "6", "40", "2", "299.2 µV", "304.2 µV"
-   "6", "48", "3", "297.3 µV", "313.4 µV"
-   "7", "21", "2", "292.4 µV", "320.8 µV"
-   "7", "28", "3", "296.0 µV", "324.1 µV"
-   "8", "8", "2", "273.0 µV", "319.6 µV"
-   "8", "16", "3", "296.4 µV", "342.7 µV"
+   "2", "400", "1", "188.5 µV", "--"
+   "3", "192", "1", "298.9 µV", "300.3 µV"
+   "3", "273", "2", "299.4 µV", "300.7 µV"
+   "3", "300", "3", "299.9 µV", "301.2 µV"
+   "3", "312", "4", "299.1 µV", "300.5 µV"
+   "4", "68", "1", "296.8 µV", "300.6 µV"
+   "4", "127", "2", "298.8 µV", "301.0 µV"
+   "4", "144", "3", "297.3 µV", "301.1 µV"
+   "4", "153", "4", "299.9 µV", "300.2 µV"
+   "5", "20", "1", "295.7 µV", "304.2 µV"
+   "5", "65", "2", "299.8 µV", "308.2 µV"
+   "5", "78", "3", "299.4 µV", "302.5 µV"
+   "5", "84", "4", "299.6 µV", "300.2 µV"
+   "6", "30", "2", "284.6 µV", "300.8 µV"
+   "6", "42", "3", "290.8 µV", "307.0 µV"
+   "6", "48", "4", "296.5 µV", "312.7 µV"
+   "7", "14", "2", "282.6 µV", "311.1 µV"
+   "7", "21", "3", "276.9 µV", "305.1 µV"
+   "7", "28", "4", "297.2 µV", "325.4 µV"
+   "8", "8", "3", "257.8 µV", "304.2 µV"
+   "8", "15", "4", "299.2 µV", "300.6 µV"
 
 Within one switch count a longer tile only adds a tap at the far end of one
 track, past which no current flows, so no drop of a shorter tile changes and
@@ -281,10 +291,13 @@ more. In centroid mode each open switch leaks up to 0.41 nA between group
 nets at 125 °C (see Merge switch), so a branch of four switches leaks about
 1.6 nA, 0.1 % of the sink current.
 
-The tiles of n = 88, k = 5 (four switches on each branch) and of n = 16,
-k = 8 (three) passed signoff's DRC with density, LVS (4450 and 930 devices
-match) and LEF in a run outside CI with their own configuration on
-2026-12-20, and the rule script reports both clean.
+The largest tiles of ``k = 5`` and ``k = 8``, n = 84 and n = 15 with four
+switches on each branch, passed signoff's DRC with density, LVS (4254 and
+888 devices match) and LEF in a run outside CI with their own configuration
+on 2026-12-20, and the rule script reports both clean. So did n = 88,
+k = 5 with four switches and n = 16, k = 8 with three (4450 and 930
+devices), built on the same day before the switch's wiring entered the
+spans.
 
 Light shield and substrate ring
 -------------------------------
@@ -409,17 +422,19 @@ Sign-off
 --------
 
 ``make`` also builds ``n21_k5`` from ``config/n21_k5.tcl`` (``n 21 k 5``,
-the 21-input case of the source paper), and both tiles are in signoff's cell
-list with ``density = true``. The run of ``signoff run
-signoff/line_detector.toml`` on 2026-12-20 gave:
+the 21-input case of the source paper, with two switches on each branch),
+and both tiles are in signoff's cell list with ``density = true``. The last
+runs of ``signoff run signoff/line_detector.toml --only lvs,pex,lef`` and
+``--only drc`` on 2026-12-20, after ``n21_k5`` took its second switches,
+gave:
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "``line_detector``", "``n21_k5``"
-   "size in the LEF", "565.6 µm by 81.39 µm", "582.6 µm by 81.39 µm"
-   "LVS", "1106 devices and 46 pins match", "1155 devices and 48 pins match"
-   "wiring capacitance", "4159 fF", "4330 fF"
+   "size in the LEF", "565.6 µm by 81.39 µm", "650.6 µm by 81.39 µm"
+   "LVS", "1106 devices and 46 pins match", "1159 devices and 48 pins match"
+   "wiring capacitance", "4159 fF", "4570 fF"
    "DRC (Magic full rules and KLayout with density)", "no violation", "no violation"
    "LEF", "46 pins, no metal outside a pin or obstruction", "48 pins, the same"
 
@@ -434,7 +449,8 @@ shield lies over its MIM plate. ``a`` and ``pd`` of a pixel carry 4.8 fF and
 
 Tiles of n = 2, k = 2, of n = 9, k = 8, of n = 6, k = 3 at 1.49 µA and of
 n = 7, k = 4 at 1.65 µA passed signoff's DRC with density and LVS in a run
-outside CI with their own configuration on 2026-12-20. The writer puts its
+outside CI with their own configuration on 2026-12-20, when every tile had
+one switch on each branch (``n = 9, k = 8`` now takes four). The writer puts its
 own ``output_load`` in the last two, and LVS does not compare resistor
 bodies, so their strip length was not checked by LVS.
 

@@ -7,17 +7,17 @@ namespace eval tile_dict {
 
     # for each k, pairs of the largest n and the merge switches drawn in parallel on each
     # branch of the star up to it; past the last pair the maximum-mode drop between group nets
-    # exceeds 0.3 mV at ss, 125 C even with more switches, because the track itself sets it.
-    # the pairs come from a bisection of n on make tracks (doc: Line detector tile, Longer tiles)
-    # and 400 is the tiler's own cap
+    # exceeds 0.3 mV at ss, 125 C, and a fifth switch gains little because the track itself sets
+    # the drop. the pairs come from a bisection of n on the track analysis with the switches'
+    # own wiring (doc: Line detector tile, Longer tiles), and 400 is the tiler's own cap
     variable spans {
         2 {400 1}
-        3 {222 1 288 2 309 3 320 4}
-        4 {91 1 136 2 152 3 159 4}
-        5 {35 1 70 2 83 3 88 4}
-        6 {12 1 40 2 48 3}
-        7 {21 2 28 3}
-        8 {8 2 16 3}
+        3 {192 1 273 2 300 3 312 4}
+        4 {68 1 127 2 144 3 153 4}
+        5 {20 1 65 2 78 3 84 4}
+        6 {30 2 42 3 48 4}
+        7 {14 2 21 3 28 4}
+        8 {8 3 15 4}
     }
     variable least_pixels 2
 

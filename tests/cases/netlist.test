@@ -89,7 +89,7 @@ test ports {the default tile has the bit, out, bias and supply ports in order} -
     expr {[lindex [tile $default] 0] eq $expected}
 } -result 1
 
-foreach {n k} {20 5 21 5 2 2 16 8 9 3 88 5 400 2} {
+foreach {n k} {20 5 21 5 2 2 15 8 9 3 84 5 400 2} {
     set switches [tile_dict::switches $n $k]
     test count-$n-$k "n $n k $k gives 4n + 8 + k + $switches (k - 1) + 2 instances" -body {
         llength [lindex [tile [changed n $n k $k]] 1]
@@ -131,7 +131,7 @@ foreach {n k} {20 5 21 5} {
     } -result [list $n {}]
 }
 
-foreach {n k} {20 2 20 5 16 8 88 5} {
+foreach {n k} {20 2 20 5 15 8 84 5} {
     test star-$n-$k "the merge switches of n $n k $k form a star on the centre group" -body {
         set centre [expr {$k / 2}]
         set expected {}
@@ -144,9 +144,9 @@ foreach {n k} {20 2 20 5 16 8 88 5} {
     } -result 1
 }
 
-test star-switch-counts {n 20 k 2, n 16 k 8 and n 88 k 5 take one, three and four switches on each branch} -body {
-    list [tile_dict::switches 20 2] [tile_dict::switches 16 8] [tile_dict::switches 88 5]
-} -result {1 3 4}
+test star-switch-counts {n 20 k 2, n 21 k 5, n 8 k 8 and n 84 k 5 take one, two, three and four switches on each branch} -body {
+    list [tile_dict::switches 20 2] [tile_dict::switches 21 5] [tile_dict::switches 8 8] [tile_dict::switches 84 5]
+} -result {1 2 3 4}
 
 test group-sinks {each group has one sink on vbn} -body {
     lsort [nodes [lindex [tile $default] 1] group_sink]

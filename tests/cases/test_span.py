@@ -74,8 +74,8 @@ def test_spans_start_at_two_groups_and_grow():
         assert all(low[0] < high[0] and low[1] < high[1] for low, high in zip(pairs, pairs[1:])), (k, pairs)
 
 
-def test_the_default_tile_and_the_paper_case_need_one_switch():
-    assert ENDS and [count for most, count in SPANS[5] if most >= 21][0] == 1
+def test_the_default_tile_needs_one_switch():
+    assert [count for most, count in SPANS[5] if most >= 20][0] == 1
 
 
 @pytest.mark.parametrize("end", ENDS, ids=[f"n{n}_k{k}_x{count}" for n, k, count in ENDS])

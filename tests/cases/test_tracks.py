@@ -337,6 +337,10 @@ def test_main_analyses_the_given_tile_at_its_own_current(tmp_path, capsys, monke
     assert row["centroid_uv"] == pytest.approx(1e6 * 1.6e-6 * (resistance(8000) + VIA), rel=1e-9)
     assert (row["tile"], row["n"], row["k"], row["sink_ua"], row["switches"]) == ("tile", 3, 2, pytest.approx(1.6), 1)
 
+    # the switch's own wiring, which signoff's extraction leaves out, goes into the branch
+    assert row["switch_ohm"] == pytest.approx(10.0 + tracks.SWITCH_WIRING_OHM)
+    assert row["branch_ohm"] == pytest.approx(10.0 + tracks.SWITCH_WIRING_OHM + 2 * VIA)
+
 
 def test_a_partial_run_writes_no_table(tmp_path):
     with pytest.raises(SystemExit, match="every corner"):

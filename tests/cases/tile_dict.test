@@ -154,8 +154,8 @@ foreach {label changes key} {
 }
 
 test leading-zeros {leading zeros are read as decimal} -body {
-    dict get [tile_dict::check [changed n 016 k 08]] n
-} -result 16
+    dict get [tile_dict::check [changed n 015 k 08]] n
+} -result 15
 
 # names of cells whose views a tile would replace, taken from the leaves that the Makefile builds
 set channel [open [file join $root Makefile]]
