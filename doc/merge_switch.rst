@@ -15,9 +15,10 @@ on-resistance. A winner in the hub group sees 1.5 µA times the
 on-resistance. The plan allows 0.3 mV for every drop between two group nets
 at ss and 125 °C, switches and tracks together (design review DR2), and the
 switches are sized to use at most about 0.2 mV of it, which leaves the rest
-to the tracks. In tiles longer than the tracks allow with one switch (35
-pixels with k = 5), the tiler puts two to four switches in parallel on each
-branch of the star (see Line detector tile, Longer tiles).
+to the tracks. In tiles longer than the tracks allow with one switch (20
+pixels with k = 5, counting this cell's own wiring of about 5.4 Ω), the tiler
+puts two to four switches in parallel on each branch of the star (see Line
+detector tile, Longer tiles).
 
 Ports
 -----
