@@ -17,23 +17,17 @@ MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magi
 
 def read_spans():
     """The tiler's spans as {k: [(largest n, switches), ...]}, read through tclsh."""
-    script = f"source {ROOT / 'layout' / 'tile_dict.tcl'}\nputs $tile_dict::spans\n"
+    script = (f"source {ROOT / 'layout' / 'tile_dict.tcl'}\n"
+              "dict for {k pairs} $tile_dict::spans {puts [concat $k $pairs]}\n")
     done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"tclsh could not read the spans: {done.stderr.strip()}")
     spans = {}
-    text = done.stdout.replace("{", " { ").replace("}", " } ").split()
-    index = 0
-    while index < len(text):
-        k = int(text[index])
-        if text[index + 1] != "{":
-            raise RuntimeError(f"cannot read the spans {done.stdout.strip()!r}")
-        end = text.index("}", index)
-        pairs = [int(word) for word in text[index + 2:end]]
+    for line in done.stdout.splitlines():
+        k, *pairs = [int(word) for word in line.split()]
         if not pairs or len(pairs) % 2:
-            raise RuntimeError(f"cannot read the spans {done.stdout.strip()!r}")
+            raise RuntimeError(f"cannot read the span {line!r}")
         spans[k] = list(zip(pairs[::2], pairs[1::2]))
-        index = end + 1
     return spans
 
 
