@@ -224,7 +224,8 @@ proc tile::draw {config} {
     # the other groups' switches along its own track
     set merges {}
     set slot [expr {2 + $k}]
-    for {set j 0} {$j < [tile_dict::switches $n $k]} {incr j} {
+    set switches [tile_dict::switches $n $k]
+    for {set j 0} {$j < $switches} {incr j} {
         for {set g 0} {$g < $k} {incr g} {
             if {$g == $centre} continue
             place merge_switch merge${g}_$j [expr {$slot * $pitch}] $base
