@@ -1,0 +1,316 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from analysis import hand, mirror, wta_loop
+from analysis.kit import ROOT, SimulationError, corners
+from analysis.mirror import read_columns
+from analysis.wta_loop import Bench, Candidate, GROUPS, WINNER, leaf
+
+BUILD = ROOT / "build" / "wta_study"
+SIZING_CSV = ROOT / "analysis" / "wta_sizing.csv"
+BANNER = "# written by analysis/wta_study.py"
+
+CLAMP = dict(clamp=(0.42, 4.0), clamp_follower=(2.0, 1.0))
+CANDIDATES = (
+    wta_loop.DRAWN,
+    Candidate("c200", cap=("nfet_01v8", 5.2, 5.2)),
+    Candidate("s48c120", ms=(48.0, 2.0), cap=("nfet_01v8", 4.0, 4.0)),
+    Candidate("s48c120k", ms=(48.0, 2.0), cap=("nfet_01v8", 4.0, 4.0), **CLAMP),
+    Candidate("s24c80k", ms=(24.0, 2.0), cap=("nfet_01v8", 3.3, 3.3), **CLAMP),
+    Candidate("s24c90k", ms=(24.0, 2.0), cap=("nfet_01v8", 3.5, 3.5), **CLAMP),
+    Candidate("s24c90kp", ms=(24.0, 2.0), cap=("nfet_01v8", 3.5, 3.5), clamp=(0.42, 8.0), clamp_follower=(4.0, 0.5),
+              clamp_scope="pixel"),
+    Candidate("s24c80kg2", ms=(24.0, 2.0), cap=("nfet_01v8", 3.3, 3.3), gain=2, **CLAMP),
+)
+CHOSEN = "s24c90kp"
+
+# row 4: the winner of one group moves from pixel 10 to pixel 15 (five adjacent pixels moved by 7)
+SETTLE_FROM = WINNER
+SETTLE_TO = WINNER + GROUPS
+SETTLE_HIGH_A = 1e-9
+SETTLE_LOW_A = 0.1e-9
+SETTLE_AT_S = 10e-6
+SETTLE_WINDOW_S = 400e-6
+SETTLE_STEP_S = 0.5e-6
+SETTLE_MAX_US = 100.0
+WINNER_MIN_V = 1.2
+LOSER_MAX_V = 0.3
+
+# row 6: the spot crosses from pixel 5 to pixel 10 of the group at 10 pixels per ms
+SPOT_PEAK_A = 10e-9
+SPOT_FLOOR_A = 0.5e-9
+SPOT_SIGMA_PX = 1.5
+SPOT_SPEED_PX_S = 1e4
+SPOT_START_PX = 5.0
+MOTION_FROM = 5
+MOTION_TO = 10
+MOTION_WINDOW_S = 600e-6
+
+# group-net ceiling and M_F headroom in maximum mode, as make wta_op sets them
+CEILING_CORNER = "ss_cold"
+CEILING_WINNER_A = 12e-9
+CEILING_LOSER_A = 10e-9
+SINK_MAX_V = 0.5
+MF_MARGIN_MIN_V = 0.15
+LEAK_CORNER = "ff_hot"
+MIRROR_CURRENTS = (0.1e-9, 1e-9, 10e-9, 100e-9)
+MIRROR_STACK = (6, 0.42, 10.0)
+
+
+# benches
+
+def settle_bench(candidate):
+    inputs = {pixel: SETTLE_LOW_A for pixel in range(wta_loop.PIXELS)}
+    inputs[SETTLE_FROM] = SETTLE_HIGH_A
+    step = SETTLE_HIGH_A - SETTLE_LOW_A
+    edge = 10e-9
+    extra = [f"imove{SETTLE_FROM} 0 pd{SETTLE_FROM} pwl(0 0 {SETTLE_AT_S:g} 0 {SETTLE_AT_S + edge:g} {step:g})",
+             f"imove{SETTLE_TO} pd{SETTLE_TO} 0 pwl(0 0 {SETTLE_AT_S:g} 0 {SETTLE_AT_S + edge:g} {step:g})"]
+    return Bench(candidate, "centroid", inputs, loads="output", extra=extra)
+
+
+def motion_bench(candidate):
+    bench = Bench(candidate, "centroid", {}, loads="output")
+    extra = []
+    for pixel in bench.pixels():
+        position = f"({SPOT_START_PX:g} + {SPOT_SPEED_PX_S:g} * time)"
+        extra.append(f"bspot{pixel} pd{pixel} 0 i = {SPOT_FLOOR_A:g} + {SPOT_PEAK_A:g} * "
+                     f"exp(-(({pixel} - {position}) ^ 2) / {2 * SPOT_SIGMA_PX ** 2:g})")
+    return replace(bench, extra=extra)
+
+
+def transient_deck(bench, corner, stop, title):
+    lines = wta_loop.netlist(bench, corner)
+    lines[0] = f"* {title} at {corner['name']}"
+    outputs = [f"v(out{pixel})" for pixel in bench.pixels()]
+    lines += [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
+              "op", "print all", "save " + " ".join(outputs), f"tran {SETTLE_STEP_S / 5:g} {stop:g} 0 {SETTLE_STEP_S:g}",
+              "wrdata outputs.txt " + " ".join(outputs), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def outputs(folder, pixels, vdd):
+    rows = read_columns(Path(folder) / "outputs.txt", 1 + len(pixels))
+    beyond = [value for row in rows for value in row[1:]
+              if not -wta_loop.RAIL_MARGIN_V <= value <= vdd + wta_loop.RAIL_MARGIN_V]
+    if beyond:
+        raise SimulationError(f"{folder}: an output reaches {max(beyond, key=abs):.3g} V, beyond the rails")
+    return [row[0] for row in rows], {pixel: [row[1 + index] for row in rows] for index, pixel in enumerate(pixels)}
+
+
+# figures
+
+def settle_time(times, waves, winner, start, high=WINNER_MIN_V, low=LOSER_MAX_V):
+    """Time after start until every output stays in its band, with the lowest winner and highest loser at the end."""
+    if not times or times[0] > start or times[-1] <= start:
+        raise ValueError("the waveforms do not cover the move")
+    if winner not in waves:
+        raise ValueError(f"no output of the winner {winner}")
+    if any(len(wave) != len(times) for wave in waves.values()):
+        raise ValueError("the waveforms and the time points differ in length")
+    last = start
+    for index, time in enumerate(times):
+        if time < start:
+            continue
+        for pixel, wave in waves.items():
+            inside = wave[index] >= high if pixel == winner else wave[index] <= low
+            if not inside:
+                last = time
+    winner_v = waves[winner][-1]
+    loser_v = max(wave[-1] for pixel, wave in waves.items() if pixel != winner)
+    settled = winner_v >= high and loser_v <= low
+    return (last - start if settled else None), winner_v, loser_v
+
+
+def switch_time(times, waves, new, old, high=WINNER_MIN_V, low=LOSER_MAX_V):
+    """First time at which the new winner's output is high and the old one's low."""
+    for index, time in enumerate(times):
+        if waves[new][index] >= high and waves[old][index] <= low:
+            return time
+    return None
+
+
+def settle_point(candidate, corner, folder):
+    bench = settle_bench(candidate)
+    output = wta_loop.run_stepped(folder, "settle.sp",
+                                  transient_deck(bench, corner, SETTLE_AT_S + SETTLE_WINDOW_S, "row 4 settling"))
+    wta_loop.operating_point(output, bench, corner["vdd"])
+    times, waves = outputs(folder, bench.pixels(), corner["vdd"])
+    settle, winner_v, loser_v = settle_time(times, waves, SETTLE_TO, SETTLE_AT_S)
+    return {"settle_s": settle, "winner_v": winner_v, "loser_v": loser_v}
+
+
+def motion_point(candidate, corner, folder):
+    bench = motion_bench(candidate)
+    output = wta_loop.run_stepped(folder, "motion.sp", transient_deck(bench, corner, MOTION_WINDOW_S, "row 6 moving spot"))
+    wta_loop.operating_point(output, bench, corner["vdd"])
+    times, waves = outputs(folder, bench.pixels(), corner["vdd"])
+    crossing = ((MOTION_FROM + MOTION_TO) / 2 - SPOT_START_PX) / SPOT_SPEED_PX_S
+    switched = switch_time(times, waves, MOTION_TO, MOTION_FROM)
+    return {"lag_s": None if switched is None else switched - crossing}
+
+
+def state_point(candidate, corner, mode, inputs, folder, loads="diode"):
+    bench = Bench(candidate, mode, inputs, loads=loads)
+    lines = wta_loop.netlist(bench, corner) + [".control", "op", "print all", ".endc", ".end"]
+    output = wta_loop.run_stepped(folder, "op.sp", "\n".join(lines) + "\n")
+    return wta_loop.operating_point(output, bench, corner["vdd"])
+
+
+def ceiling_inputs():
+    inputs = {pixel: CEILING_LOSER_A for pixel in range(wta_loop.PIXELS)}
+    inputs[WINNER] = CEILING_WINNER_A
+    return inputs
+
+
+def gate_area(candidate):
+    """Gate area per pixel of the element, its capacitor and clamp, a quarter of the group's clamp follower,
+    and the input mirror's extra output stacks."""
+    area = candidate.ms[0] * candidate.ms[1] + 2.0 * 0.5
+    if candidate.cap:
+        area += candidate.cap[1] * candidate.cap[2]
+    if candidate.clamp:
+        area += candidate.clamp[0] * candidate.clamp[1]
+    if candidate.clamp_follower:
+        area += (candidate.clamp_follower[0] * candidate.clamp_follower[1] + 0.42 * 4.0) / 4
+    count, width, length = MIRROR_STACK
+    return area + (candidate.gain - 1) * count * width * length
+
+
+def matching(candidate, gm_id):
+    table = hand.read_pelgrom()
+    avt, _ = hand.ms_coefficients(table)
+    _, hand_pair, mc_pair = hand.read_mirror()
+    # g parallel output stacks leave the input stack's share and divide the output stack's by g
+    pair = max(hand_pair, mc_pair) * math.sqrt((1 + 1 / candidate.gain) / 2)
+    sigma_ms = hand.sigma_ms(avt, gm_id, candidate.ms[0] * candidate.ms[1])
+    sigma, sample, run = hand.pixel_yield(pair, sigma_ms, hand.matching_margin(gm_id))
+    return {"sigma_pixel": sigma, "run_pass": run}
+
+
+def submit(candidate, pool):
+    """Every run of one candidate, handed to the pool; study() collects them."""
+    table = corners()
+    names = list(table)
+    folder = BUILD / candidate.name
+    jobs = {"loop": {(name, mode, current): pool.submit(wta_loop.loop_point, Bench(candidate, mode, wta_loop.inputs(current)),
+                                                         table[name], folder / f"loop_{name}_{mode}_{current:.0e}")
+                     for name in names for mode in wta_loop.MODES for current in wta_loop.LOOP_CURRENTS},
+            "settle": {name: pool.submit(settle_point, candidate, table[name], folder / f"settle_{name}")
+                       for name in names},
+            "motion": pool.submit(motion_point, candidate, table["tt"], folder / "motion_tt"),
+            "ceiling": pool.submit(state_point, candidate, table[CEILING_CORNER], "maximum", ceiling_inputs(),
+                                   folder / "ceiling"),
+            "leak": pool.submit(state_point, candidate, table[LEAK_CORNER], "maximum", ceiling_inputs(),
+                                folder / "leak", "output"),
+            "supply": pool.submit(state_point, candidate, table["tt"], "maximum", ceiling_inputs(), folder / "supply",
+                                  "output"),
+            "mirror": {name: pool.submit(mirror.loop_corner, table[name], wta_loop.mirror(candidate, leaf("input_mirror")),
+                                         MIRROR_CURRENTS, folder / f"mirror_{name}") for name in names}}
+    return jobs
+
+
+def study(candidate, jobs):
+    rows = [dict(corner=name, mode=mode, current=current, **future.result())
+            for (name, mode, current), future in jobs["loop"].items()]
+    worst = wta_loop.least(rows)
+    matched = [row for row in rows if row["corner"] == "tt" and row["mode"] == "centroid"
+               and math.isclose(row["current"], 10e-9)]
+    gm_id = matched[0]["ms_gm"] / matched[0]["ms_id"]
+    settle = {name: future.result() for name, future in jobs["settle"].items()}
+    slowest = max(settle, key=lambda name: math.inf if settle[name]["settle_s"] is None else settle[name]["settle_s"])
+    ceiling, leak, supply = (jobs[key].result() for key in ("ceiling", "leak", "supply"))
+    mirror_margin = min(point["phase_margin_deg"] for future in jobs["mirror"].values() for point in future.result())
+    result = {
+        "candidate": candidate.name, "label": candidate.label(), "rows": rows,
+        "element_pm_deg": worst["phase_margin_deg"] if worst else None,
+        "element_pm_at": f"{worst['corner']} {worst['mode']} {worst['current'] * 1e9:g} nA" if worst else "--",
+        "mirror_pm_deg": mirror_margin,
+        "sink_ss_cold_v": ceiling["sink_v"],
+        "mf_margin_v": ceiling["winner_d_v"] - ceiling["sink_v"],
+        "settle_tt_s": settle["tt"]["settle_s"], "settle_slowest_s": settle[slowest]["settle_s"],
+        "slowest": slowest,
+        "winner_v": min(point["winner_v"] for point in settle.values()),
+        "loser_v": max(point["loser_v"] for point in settle.values()),
+        "lag_s": jobs["motion"].result()["lag_s"],
+        "loser_out_ff_hot_v": max(leak["loser_out_v"], settle[LEAK_CORNER]["loser_v"]),
+        "supply_ua": 1e6 * supply["supply_a"],
+        "gate_area_um2": gate_area(candidate),
+        "gm_id": gm_id,
+    }
+    result.update(matching(candidate, gm_id))
+    return result
+
+
+def failures(row):
+    """The criteria of the study that a candidate misses."""
+    found = []
+    if row["element_pm_deg"] is not None and row["element_pm_deg"] < wta_loop.PHASE_MARGIN_MIN_DEG:
+        found.append("element margin")
+    if row["mirror_pm_deg"] < mirror.PHASE_MARGIN_MIN_DEG:
+        found.append("mirror margin")
+    if row["sink_ss_cold_v"] > SINK_MAX_V:
+        found.append("group net")
+    if row["mf_margin_v"] < MF_MARGIN_MIN_V:
+        found.append("M_F headroom")
+    for key in ("settle_tt_s", "settle_slowest_s"):
+        if row[key] is None or row[key] > SETTLE_MAX_US * 1e-6:
+            found.append("row 4 settling")
+            break
+    if row["winner_v"] < WINNER_MIN_V or row["loser_v"] > LOSER_MAX_V or row["loser_out_ff_hot_v"] > LOSER_MAX_V:
+        found.append("output levels")
+    if row["run_pass"] < 0.99:
+        found.append("row 3 matching")
+    return found
+
+
+def microseconds(value):
+    return "unsettled" if value is None else f"{1e6 * value:.1f}"
+
+
+COLUMNS = ("candidate", "description", "element_pm_deg", "element_pm_at", "mirror_pm_deg", "sink_ss_cold_v",
+           "mf_margin_v", "settle_tt_us", "settle_slowest_us", "slowest_corner", "winner_v", "loser_v", "lag_us",
+           "loser_out_ff_hot_v", "sigma_pixel_pct", "run_pass", "supply_ua", "gate_area_um2", "fails", "chosen")
+
+
+def csv_line(row):
+    values = (row["candidate"], f"\"{row['label']}\"", wta_loop.number(row["element_pm_deg"], ".1f"), row["element_pm_at"],
+              f"{row['mirror_pm_deg']:.1f}", f"{row['sink_ss_cold_v']:.3f}", f"{row['mf_margin_v']:.3f}",
+              microseconds(row["settle_tt_s"]), microseconds(row["settle_slowest_s"]), row["slowest"],
+              f"{row['winner_v']:.3f}", f"{row['loser_v']:.3f}", microseconds(row["lag_s"]),
+              f"{row['loser_out_ff_hot_v']:.3f}", f"{100 * row['sigma_pixel']:.2f}", f"{row['run_pass']:.4f}",
+              f"{row['supply_ua']:.2f}", f"{row['gate_area_um2']:.0f}", "\"" + "; ".join(failures(row)) + "\"",
+              "yes" if row["candidate"] == CHOSEN else "no")
+    return ",".join(values)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Sizing study of the WTA element and the input mirror")
+    parser.add_argument("--only", nargs="*")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--csv", type=Path)
+    parser.add_argument("--loops", type=Path, help="folder for each candidate's loop table")
+    args = parser.parse_args(argv)
+    chosen = [candidate for candidate in CANDIDATES if not args.only or candidate.name in args.only]
+    if not chosen:
+        sys.exit("wta_study: no candidate chosen")
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        submitted = [(candidate, submit(candidate, pool)) for candidate in chosen]
+        rows = [study(candidate, jobs) for candidate, jobs in submitted]
+    for row in rows:
+        candidate = next(candidate for candidate in chosen if candidate.name == row["candidate"])
+        if args.loops:
+            wta_loop.write_csv(row["rows"], args.loops / f"wta_loop_{candidate.name}.csv", candidate)
+    lines = [BANNER, ",".join(COLUMNS)] + [csv_line(row) for row in rows]
+    print("\n".join(lines[1:]))
+    if args.csv:
+        args.csv.write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    main()
