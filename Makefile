@@ -10,7 +10,7 @@ TILER := layout/tile.tcl layout/tile_dict.tcl layout/draw.tcl layout/rules.tcl $
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout tiles schematics extracted bench-tiler tracks hand mismatch wta_op mirror_study mirror_loop noise $(CHARACTERISED) review test signoff clean
+.PHONY: all layout tiles schematics extracted bench-tiler tracks hand mismatch wta_op wta_loop wta_study mirror_study mirror_loop noise $(CHARACTERISED) review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -61,6 +61,16 @@ mismatch: $(PYTHON)
 
 wta_op: $(PYTHON) extracted
 	$(PYTHON) -m analysis.wta_op
+
+# the drawn element; it exits non-zero while the drawn element's loop is below 45 degrees or a kick is lost
+wta_loop: $(PYTHON) extracted
+	mkdir -p analysis/wta_loops
+	$(PYTHON) -m analysis.wta_loop --csv analysis/wta_loops/wta_loop_drawn.csv
+
+wta_study: $(PYTHON) extracted
+	mkdir -p analysis/wta_loops
+	$(PYTHON) -m analysis.wta_study --csv analysis/wta_sizing.csv --loops build/wta_study
+	$(PYTHON) -m analysis.wta_loop --candidate chosen --csv analysis/wta_loops/wta_loop_chosen.csv
 
 mirror_study: $(PYTHON)
 	$(PYTHON) -m analysis.mirror_study

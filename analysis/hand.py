@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import cmath
 import csv
 import itertools
 import math
@@ -306,13 +307,108 @@ def read_mirror(path=MIRROR_SIZING):
     return row["candidate"], sigmas[0], sigmas[1]
 
 
+# WTA loop
+
+WTA_LOOP_CSV = ROOT / "analysis" / "wta_loops" / "wta_loop_chosen.csv"
+WTA_LOOP_POINT = ("tt", "centroid", 36e-9)
+# extracted wiring on a (wta_element and input_mirror) and on one element's stretch of the group net, and the
+# tile's heaviest group net, from the extractions and the tile of 2026-12-20
+A_WIRING_F = 3.4e-15
+SINK_WIRING_PER_ELEMENT_F = 7.3e-15
+TRACK_F = 350e-15
+ELEMENTS_PER_GROUP = PIXELS // GROUPS
+WTA_LOOP_TOLERANCE_DEG = 8.0
+
+
+def wta_loop_gain(frequency, gm_s, cdg, g_a, c_a, gm_f, gmbs_f, c_g):
+    """Loop gain of the winner's element broken at M_S's gate.
+
+    The drain charge moves with the gate (cdg < 0 in the kit's model), which pushes current into a as the gate
+    rises, so the zero gm_s / |cdg| lies in the right half plane. M_F follows a onto the group net, where its
+    source conductance against the net's capacitance is the second pole.
+    """
+    s = 2j * math.pi * frequency
+    forward = (gm_s - s * abs(cdg)) / (g_a + s * c_a)
+    follower = gm_f / (gm_f + gmbs_f + s * c_g)
+    return forward * follower
+
+
+def wta_loop_margin(gm_s, cdg, g_a, c_a, gm_f, gmbs_f, c_g, points=4000):
+    """Unity frequency and phase margin of the hand model, found on a logarithmic grid from 1 Hz to 10 GHz."""
+    for name, value in (("gm_s", gm_s), ("g_a", g_a), ("c_a", c_a), ("gm_f", gm_f), ("c_g", c_g)):
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, got {value}")
+    if cdg > 0:
+        raise ValueError(f"cdg = {cdg:g} F is positive, so it is not the kit's drain transcapacitance")
+    frequencies = [10 ** (10 * index / points) for index in range(points + 1)]
+    gains = [wta_loop_gain(f, gm_s, cdg, g_a, c_a, gm_f, gmbs_f, c_g) for f in frequencies]
+    if abs(gains[0]) <= 1:
+        raise ValueError("the hand model's loop gain is not above 1 at 1 Hz")
+    phase = 0.0
+    previous = gains[0]
+    for frequency, gain, last in zip(frequencies[1:], gains[1:], frequencies):
+        step = cmath.phase(gain / previous)
+        phase += step
+        if abs(gain) < 1 <= abs(previous):
+            return frequency, 180.0 + math.degrees(cmath.phase(gains[0]) + phase)
+        previous = gain
+    raise ValueError("the hand model's loop gain does not fall below 1 by 10 GHz")
+
+
+def read_wta_loop_point(path=WTA_LOOP_CSV, point=WTA_LOOP_POINT):
+    """One row of a loop table written by analysis/wta_loop.py, with its numbers as floats."""
+    path = Path(path)
+    rows = list(csv.DictReader(table_lines(path, "WTA loop table", "analysis/wta_loop.py")))
+    needed = ("corner", "mode", "current_a", "phase_margin_deg", "unity_hz", "ms_gm", "ms_cdg", "ms_cgg", "mf_gm",
+              "mf_gmbs", "mf_cgg", "ca_cgg", "dc_gain")
+    if not rows or any(column not in rows[0] for column in needed):
+        raise ValueError(f"{path}: header lacks one of {', '.join(needed)}")
+    corner, mode, current = point
+    found = [row for row in rows if row["corner"] == corner and row["mode"] == mode
+             and math.isclose(plain_number(row["current_a"], f"{path}: current_a"), current, rel_tol=1e-3)]
+    if len(found) != 1:
+        raise ValueError(f"{path}: {len(found)} rows at {corner}, {mode}, {current:g} A, expected one")
+    values = {}
+    for key in needed:
+        text = found[0][key]
+        if key in ("corner", "mode"):
+            values[key] = text
+            continue
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise ValueError(f"{path}: {key} = {text!r} is not a number") from None
+        if not math.isfinite(values[key]):
+            raise ValueError(f"{path}: {key} = {text!r} is not finite")
+    return values
+
+
+def wta_loop_hand(row, elements=ELEMENTS_PER_GROUP, track_f=TRACK_F):
+    """Hand figures of the loop at one row of the loop table."""
+    c_a = row["ca_cgg"] + row["mf_cgg"] + A_WIRING_F
+    c_g = track_f + elements * (row["ms_cgg"] + SINK_WIRING_PER_ELEMENT_F)
+    # the dc gain sets the pole on a; the simulated one is used because the mirror's output conductance is not modelled
+    follower = row["mf_gm"] / (row["mf_gm"] + row["mf_gmbs"])
+    g_a = row["ms_gm"] * follower / row["dc_gain"]
+    unity, margin = wta_loop_margin(row["ms_gm"], row["ms_cdg"], g_a, c_a, row["mf_gm"], row["mf_gmbs"], c_g)
+    return {"c_a_f": c_a, "c_g_f": c_g, "zero_hz": row["ms_gm"] / (2 * math.pi * abs(row["ms_cdg"])),
+            "group_pole_hz": (row["mf_gm"] + row["mf_gmbs"]) / (2 * math.pi * c_g),
+            "plateau": follower * abs(row["ms_cdg"]) / c_a, "unity_hz": unity, "phase_margin_deg": margin}
+
+
 # report
 
 def percent(value):
     return f"{100 * value:.3f}"
 
 
-def report(table, ms_size, mirror=None, out=None):
+def wta_loop_agrees(hand_figures, row, tolerance=WTA_LOOP_TOLERANCE_DEG, unity_ratio=1.3):
+    ratio = hand_figures["unity_hz"] / row["unity_hz"]
+    return (abs(hand_figures["phase_margin_deg"] - row["phase_margin_deg"]) <= tolerance
+            and 1 / unity_ratio <= ratio <= unity_ratio)
+
+
+def report(table, ms_size, mirror=None, out=None, loop=None):
     out = out or sys.stdout
 
     def line(name, value):
@@ -375,6 +471,22 @@ def report(table, ms_size, mirror=None, out=None):
     line("sample_pass", f"{sample_pass:.6f}")
     line("run_pass_38_of_40", f"{run_pass:.6f}")
 
+    if loop is not None:
+        row = loop
+        figures = wta_loop_hand(row)
+        print("\n[wta_loop]", file=out)
+        line("point", f"{row['corner']} {row['mode']} {row['current_a'] * 1e9:g} nA")
+        line("c_a_ff", f"{figures['c_a_f'] * 1e15:.1f}")
+        line("c_group_ff", f"{figures['c_g_f'] * 1e15:.0f}")
+        line("rhp_zero_khz", f"{figures['zero_hz'] / 1e3:.0f}")
+        line("group_pole_khz", f"{figures['group_pole_hz'] / 1e3:.0f}")
+        line("plateau", f"{figures['plateau']:.3f}")
+        line("unity_khz_hand", f"{figures['unity_hz'] / 1e3:.0f}")
+        line("unity_khz_simulated", f"{row['unity_hz'] / 1e3:.0f}")
+        line("phase_margin_deg_hand", f"{figures['phase_margin_deg']:.1f}")
+        line("phase_margin_deg_simulated", f"{row['phase_margin_deg']:.1f}")
+        line("agree", str(wta_loop_agrees(figures, row)).lower())
+
     if mirror is None:
         return
     name, sigma_hand, sigma_mc = mirror
@@ -395,6 +507,7 @@ def main(argv=None):
     parser.add_argument("--pelgrom", type=Path, default=PELGROM_CSV)
     parser.add_argument("--schematic", type=Path, default=WTA_SCHEMATIC)
     parser.add_argument("--sizing", type=Path, default=MIRROR_SIZING)
+    parser.add_argument("--loop", type=Path, default=WTA_LOOP_CSV)
     args = parser.parse_args(argv)
 
     # read every input before printing, so a bad input never leaves a partial report
@@ -403,11 +516,13 @@ def main(argv=None):
         ms_coefficients(table)
         ms_size = read_ms_size(args.schematic)
         mirror = read_mirror(args.sizing)
+        loop = read_wta_loop_point(args.loop)
+        wta_loop_hand(loop)
     except (OSError, ValueError) as error:
         print(f"hand.py: {error}", file=sys.stderr)
         return 1
 
-    report(table, ms_size, mirror)
+    report(table, ms_size, mirror, loop=loop)
     return 0
 
 

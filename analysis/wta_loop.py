@@ -8,10 +8,9 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from analysis import kit
-from analysis.hand import spice_lines
 from analysis.kit import ROOT, SimulationError, corners, figures, run_deck
 from analysis.mirror import (PD_V, PHOTODIODE_AREA_UM2, PHOTODIODE_PERIMETER_UM, REFERENCE_A, REFERENCE_DIODE,
-                             phase_margin, read_columns)
+                             phase_margin, read_columns, read_subckt)
 
 BUILD = ROOT / "build" / "wta_loop"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -83,20 +82,6 @@ DRAWN = Candidate("drawn", drawn=True)
 
 # netlists
 
-def read_subckt(text, name):
-    lines = spice_lines(text)
-    starts = [index for index, line in enumerate(lines)
-              if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == name]
-    if len(starts) != 1:
-        raise ValueError(f"{len(starts)} subcircuits named {name}")
-    body = []
-    for line in lines[starts[0] + 1:]:
-        if line.lower().startswith(".ends"):
-            return lines[starts[0]].split()[2:], body
-        body.append(line)
-    raise ValueError(f"subcircuit {name} has no .ends")
-
-
 def device(line):
     """(name, nodes, model, parameters) of a four-terminal kit transistor line, or None."""
     tokens = line.split()
@@ -144,6 +129,8 @@ def element(candidate, text, opened=False):
             body.append(f"XCA a VSS sky130_fd_pr__{kind} w={width:g} l={length:g}")
         else:
             body.append(f"XCA VSS a VSS VSS sky130_fd_pr__{kind} w={width:g} l={length:g}")
+    if candidate.clamp_scope not in ("group", "pixel"):
+        raise ValueError(f"clamp scope {candidate.clamp_scope!r} is neither group nor pixel")
     if candidate.clamp and candidate.clamp_scope == "pixel":
         width, length = candidate.clamp_follower
         body += [f"XCF VSS sink vcl VDD sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
@@ -158,6 +145,8 @@ def element(candidate, text, opened=False):
 
 def mirror(candidate, text):
     """The extracted input mirror with its output stack repeated gain times."""
+    if isinstance(candidate.gain, bool) or not isinstance(candidate.gain, int) or candidate.gain < 1:
+        raise ValueError(f"mirror gain must be a whole number of one or more, got {candidate.gain!r}")
     ports, body = read_subckt(text, "input_mirror")
     output = {"a"} | {f"mo{index}" for index in range(1, 6)}
     count = 0
@@ -192,6 +181,9 @@ class Bench:
     # output_load on every d, or only its mirror diode, which is all that the loop sees
     loads: str = "diode"
     extra: list = field(default_factory=list)
+    # the pixels expected to win at the operating point, for the nodesets on out
+    winners: tuple = ()
+    nodesets: bool = True
 
     def pixels(self):
         if self.mode == "centroid":
@@ -202,6 +194,16 @@ class Bench:
 
     def groups(self):
         return sorted({pixel % GROUPS for pixel in self.pixels()})
+
+    def expected_winners(self):
+        if self.winners:
+            return set(self.winners)
+        if not self.inputs:
+            raise ValueError("a bench without inputs names its winners")
+        if self.mode == "maximum":
+            return {max(self.pixels(), key=lambda pixel: self.inputs.get(pixel, 0))}
+        return {max((pixel for pixel in self.pixels() if pixel % GROUPS == group),
+                    key=lambda pixel: self.inputs.get(pixel, 0)) for group in self.groups()}
 
 
 def clamp_gate(candidate, group):
@@ -255,8 +257,13 @@ def netlist(bench, corner, folder=EXTRACTED):
                   + (f" gs wta_element_open" if opened else " wta_element"),
 ]
         if bench.loads == "output":
+            # the operating point starts from the expected outputs; a nodeset on the Schmitt triggers' nodes as
+            # well made gmin and source stepping fail
+            high = pixel in bench.expected_winners()
             lines += [f"xo{pixel} d{pixel} out{pixel} bit{pixel} vsp VDD 0 VDDD 0 output_load",
                       f"cbit{pixel} bit{pixel} 0 {BIT_LOAD_F:g}"]
+            if bench.nodesets:
+                lines.append(f".nodeset v(out{pixel})={vdd - 0.1 if high else 0:g}")
         elif bench.loads == "diode":
             lines.append(f"xo{pixel} d{pixel} d{pixel} VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1")
         else:
@@ -268,23 +275,28 @@ def netlist(bench, corner, folder=EXTRACTED):
 
 
 # ngspice warns of a singular matrix on the load resistors' inner nodes during dynamic gmin stepping and then
-# converges by true gmin stepping, so the warning is accepted only when the last stepping completed
+# converges by true gmin stepping, so the warning is accepted only when a stepping completed after it
 STEPPED_ERRORS = re.compile(r"^\s*error|timestep too small|no convergence|aborted|could not find", re.I)
 STEPPING = re.compile(r"(gmin|source) stepping (completed|failed)", re.I)
 
 
 def check_stepping(output, where):
+    if "transient op started" in output.lower():
+        raise SimulationError(f"the operating point in {where} fell back to ngspice's transient op, which does not "
+                              "converge to the tolerances")
     lines = output.splitlines()
-    for index, line in enumerate(lines):
-        if "singular matrix" in line.lower():
-            notes = [match[2].lower() for match in map(STEPPING.search, lines[index + 1:]) if match]
-            if "completed" not in notes[:2]:
-                raise SimulationError(f"ngspice reported {line.strip()!r} in {where} and no stepping completed after it")
+    warnings = [index for index, line in enumerate(lines) if "singular matrix" in line.lower()]
+    for index, end in zip(warnings, warnings[1:] + [len(lines)]):
+        line = lines[index]
+        notes = [match[2].lower() for match in map(STEPPING.search, lines[index + 1:end]) if match]
+        if "completed" not in notes:
+            raise SimulationError(f"ngspice reported {line.strip()!r} in {where} and no stepping completed after it")
 
 
 def run_stepped(folder, name, deck):
     output = run_deck(folder, name, deck, errors=STEPPED_ERRORS)
-    check_stepping(output, Path(folder) / name)
+    # ngspice writes its stepping notes to stderr, which run_deck keeps beside stdout in the .out file
+    check_stepping((Path(folder) / (name + ".out")).read_text(), Path(folder) / name)
     return output
 
 
@@ -310,10 +322,14 @@ def operating_point(output, bench, vdd):
                 values[match[1].lower()] = float(match[2])
             except ValueError:
                 raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from None
-    needed = [f"a{pixel}" for pixel in bench.pixels()] + [f"sink{group}" for group in bench.groups()] + ["vdd#branch"]
+    needed = ([f"{node}{pixel}" for pixel in bench.pixels() for node in ("a", "d")]
+              + [f"out{pixel}" for pixel in bench.pixels() if bench.loads == "output"]
+              + [f"sink{group}" for group in bench.groups()] + ["vdd#branch"])
     missing = [name for name in needed if name not in values]
     if missing:
         raise SimulationError(f"the operating point holds no {', '.join(missing[:5])}")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise SimulationError("the operating point holds a value that is not finite")
     beyond = [(name, value) for name, value in values.items()
               if "#branch" not in name and not -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V]
     if beyond:
@@ -373,9 +389,7 @@ def kick_deck(bench, corner, current, folder=EXTRACTED):
     lines = netlist(bench, corner, folder)
     lines += [f"ikick VDD a{WINNER} pulse(0 {kick:g} {KICK_AT_S:g} 10n 10n {KICK_WIDTH_S:g} 1)",
               ".option method=gear",
-              ".control", "set wr_singlescale", "set wr_vecnames", "op"]
-    lines += [echo(f"before_{name}", f"v({node})") for name, node in (("a", f"a{WINNER}"),
-                                                                      ("sink", f"sink{WINNER % GROUPS}"))]
+              ".control", "set wr_singlescale", "set wr_vecnames", "op", "print all"]
     lines += [f"tran {KICK_STEP_S:g} {KICK_AT_S + window:g} 0 {KICK_STEP_S:g}",
               f"wrdata kick.txt v(a{WINNER}) v(sink{WINNER % GROUPS})", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -398,7 +412,11 @@ def loop_point(bench, corner, folder):
 def loop_margin(frequencies, gains):
     """Unity frequency and least phase margin, or None for both when the loop gain stays below 1, as it does where
     the dark current leaves the winner only a few per cent above the losers and its clamp takes part of a."""
-    if gains and all(abs(gain) < 1 for gain in gains):
+    if len(frequencies) != len(gains) or len(gains) < 2:
+        raise ValueError("loop gain needs two or more points of matching length")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise ValueError("frequencies must rise")
+    if all(abs(gain) < 1 for gain in gains):
         return None, None
     return phase_margin(frequencies, gains)
 
@@ -415,6 +433,8 @@ def least(rows):
 
 def kick_verdict(times, winner_a, sink, start, hold=KICK_HOLD_V):
     """Whether a and the group net return within hold of their levels before the kick, and the last deviation."""
+    if not len(times) == len(winner_a) == len(sink):
+        raise ValueError("the kick waveforms and the time points differ in length")
     before = [index for index, time in enumerate(times) if time <= start]
     if not before or times[-1] <= start + KICK_WIDTH_S:
         raise ValueError("the kick run does not cover the kick")
@@ -426,7 +446,8 @@ def kick_verdict(times, winner_a, sink, start, hold=KICK_HOLD_V):
 
 
 def kick_point(bench, corner, current, folder):
-    run_stepped(folder, "kick.sp", kick_deck(bench, corner, current))
+    output = run_stepped(folder, "kick.sp", kick_deck(bench, corner, current))
+    operating_point(output, bench, corner["vdd"])
     rows = read_columns(Path(folder) / "kick.txt", 3)
     held, deviation, peak = kick_verdict([row[0] for row in rows], [row[1] for row in rows],
                                          [row[2] for row in rows], KICK_AT_S)
@@ -470,7 +491,7 @@ def csv_row(row):
               number(row["unity_hz"], ".4g"), f"{row['dc_gain']:.4g}", *kick, f"{row['sink_v']:.4f}",
               f"{row['winner_a_v']:.4f}", f"{row['loser_a_v']:.4f}", f"{row['winner_d_v']:.4f}",
               f"{1e6 * row['supply_a']:.3f}"]
-    values += [number(row.get(name), ".4g") for name in COLUMNS[15:]]
+    values += [number(row.get(name), ".4g") for name in COLUMNS[COLUMNS.index("ms_gm"):]]
     return ",".join(values)
 
 
@@ -480,7 +501,9 @@ def write_csv(rows, path, candidate):
 
 
 def candidate_named(name):
-    from analysis.wta_study import CANDIDATES
+    from analysis.wta_study import CANDIDATES, CHOSEN
+    if name == "chosen":
+        name = CHOSEN
     found = [candidate for candidate in CANDIDATES if candidate.name == name]
     if not found:
         raise SystemExit(f"wta_loop: no candidate {name!r} in the sizing study")
@@ -501,7 +524,7 @@ def verdict(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain and kick test of the WTA element on its group net")
-    parser.add_argument("--candidate", default=DRAWN.name)
+    parser.add_argument("--candidate", default=DRAWN.name, help="drawn, chosen or a name in the sizing study")
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--modes", nargs="*", default=list(MODES))
     parser.add_argument("--currents", nargs="*", type=float)

@@ -75,7 +75,7 @@ def settle_bench(candidate):
 
 
 def motion_bench(candidate):
-    bench = Bench(candidate, "centroid", {}, loads="output")
+    bench = Bench(candidate, "centroid", {}, loads="output", winners=(MOTION_FROM,))
     extra = []
     for pixel in bench.pixels():
         position = f"({SPOT_START_PX:g} + {SPOT_SPEED_PX_S:g} * time)"
@@ -84,8 +84,38 @@ def motion_bench(candidate):
     return replace(bench, extra=extra)
 
 
-def transient_deck(bench, corner, stop, title):
-    lines = wta_loop.netlist(bench, corner)
+# Operating points with twenty or four output loads fail gmin and source stepping, or converge to a state beyond
+# the rails, at some corners and for some candidates, in ngspice's handling of the load resistor's voltage-dependent
+# body. Each bench with output loads therefore takes the first of these ways that converges to a physical state:
+# nodesets on out, a 1 TOhm shunt on every node (1 pA at 1 V, 0.1 % of a 1 nA winner), both or neither.
+STRATEGIES = ((True, True), (True, False), (False, True), (False, False))
+
+
+def strategy_lines(shunt):
+    return [".option rshunt=1e12"] if shunt else []
+
+
+def operating_strategy(bench, corner, folder):
+    """The first way that gives a converged, physical operating point, as (nodesets, shunt) and the output."""
+    if bench.loads != "output":
+        return (bench.nodesets, False), None
+    reasons = []
+    for index, (nodesets, shunt) in enumerate(STRATEGIES):
+        tried = replace(bench, nodesets=nodesets)
+        lines = wta_loop.netlist(tried, corner) + strategy_lines(shunt) + [".control", "op", "print all", ".endc",
+                                                                           ".end"]
+        try:
+            output = wta_loop.run_stepped(Path(folder) / f"op{index}", "op.sp", "\n".join(lines) + "\n")
+            wta_loop.operating_point(output, tried, corner["vdd"])
+        except SimulationError as error:
+            reasons.append(str(error))
+            continue
+        return (nodesets, shunt), output
+    raise SimulationError(f"no operating point of {folder} converged: " + " | ".join(reasons))
+
+
+def transient_deck(bench, corner, stop, title, shunt=False):
+    lines = wta_loop.netlist(bench, corner) + strategy_lines(shunt)
     lines[0] = f"* {title} at {corner['name']}"
     outputs = [f"v(out{pixel})" for pixel in bench.pixels()]
     lines += [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -129,6 +159,8 @@ def settle_time(times, waves, winner, start, high=WINNER_MIN_V, low=LOSER_MAX_V)
 
 def switch_time(times, waves, new, old, high=WINNER_MIN_V, low=LOSER_MAX_V):
     """First time at which the new winner's output is high and the old one's low."""
+    if len(waves[new]) != len(times) or len(waves[old]) != len(times):
+        raise ValueError("the waveforms and the time points differ in length")
     for index, time in enumerate(times):
         if waves[new][index] >= high and waves[old][index] <= low:
             return time
@@ -137,8 +169,10 @@ def switch_time(times, waves, new, old, high=WINNER_MIN_V, low=LOSER_MAX_V):
 
 def settle_point(candidate, corner, folder):
     bench = settle_bench(candidate)
-    output = wta_loop.run_stepped(folder, "settle.sp",
-                                  transient_deck(bench, corner, SETTLE_AT_S + SETTLE_WINDOW_S, "row 4 settling"))
+    (nodesets, shunt), _ = operating_strategy(bench, corner, folder)
+    bench = replace(bench, nodesets=nodesets)
+    output = wta_loop.run_stepped(folder, "settle.sp", transient_deck(bench, corner, SETTLE_AT_S + SETTLE_WINDOW_S,
+                                                                      "row 4 settling", shunt))
     wta_loop.operating_point(output, bench, corner["vdd"])
     times, waves = outputs(folder, bench.pixels(), corner["vdd"])
     settle, winner_v, loser_v = settle_time(times, waves, SETTLE_TO, SETTLE_AT_S)
@@ -147,7 +181,10 @@ def settle_point(candidate, corner, folder):
 
 def motion_point(candidate, corner, folder):
     bench = motion_bench(candidate)
-    output = wta_loop.run_stepped(folder, "motion.sp", transient_deck(bench, corner, MOTION_WINDOW_S, "row 6 moving spot"))
+    (nodesets, shunt), _ = operating_strategy(bench, corner, folder)
+    bench = replace(bench, nodesets=nodesets)
+    output = wta_loop.run_stepped(folder, "motion.sp", transient_deck(bench, corner, MOTION_WINDOW_S,
+                                                                      "row 6 moving spot", shunt))
     wta_loop.operating_point(output, bench, corner["vdd"])
     times, waves = outputs(folder, bench.pixels(), corner["vdd"])
     crossing = ((MOTION_FROM + MOTION_TO) / 2 - SPOT_START_PX) / SPOT_SPEED_PX_S
@@ -157,8 +194,10 @@ def motion_point(candidate, corner, folder):
 
 def state_point(candidate, corner, mode, inputs, folder, loads="diode"):
     bench = Bench(candidate, mode, inputs, loads=loads)
-    lines = wta_loop.netlist(bench, corner) + [".control", "op", "print all", ".endc", ".end"]
-    output = wta_loop.run_stepped(folder, "op.sp", "\n".join(lines) + "\n")
+    _, output = operating_strategy(bench, corner, folder)
+    if output is None:
+        lines = wta_loop.netlist(bench, corner) + [".control", "op", "print all", ".endc", ".end"]
+        output = wta_loop.run_stepped(folder, "op.sp", "\n".join(lines) + "\n")
     return wta_loop.operating_point(output, bench, corner["vdd"])
 
 
@@ -169,7 +208,7 @@ def ceiling_inputs():
 
 
 def gate_area(candidate):
-    """Gate area per pixel of the element, its capacitor and clamp, a quarter of the group's clamp follower,
+    """Gate area per pixel of the element, its capacitor and clamp, its clamp follower or a quarter of the group's,
     and the input mirror's extra output stacks."""
     area = candidate.ms[0] * candidate.ms[1] + 2.0 * 0.5
     if candidate.cap:
@@ -177,7 +216,8 @@ def gate_area(candidate):
     if candidate.clamp:
         area += candidate.clamp[0] * candidate.clamp[1]
     if candidate.clamp_follower:
-        area += (candidate.clamp_follower[0] * candidate.clamp_follower[1] + 0.42 * 4.0) / 4
+        share = 1 if candidate.clamp_scope == "pixel" else 1 / 4
+        area += share * (candidate.clamp_follower[0] * candidate.clamp_follower[1] + 0.42 * 4.0)
     count, width, length = MIRROR_STACK
     return area + (candidate.gain - 1) * count * width * length
 
@@ -215,56 +255,91 @@ def submit(candidate, pool):
     return jobs
 
 
+def collect(future):
+    try:
+        return future.result(), None
+    except (SimulationError, ValueError) as error:
+        return None, str(error)
+
+
 def study(candidate, jobs):
-    rows = [dict(corner=name, mode=mode, current=current, **future.result())
-            for (name, mode, current), future in jobs["loop"].items()]
-    worst = wta_loop.least(rows)
+    """The study's figures of one candidate; a run that fails leaves its figures empty and names itself."""
+    errors = []
+
+    def take(key, future):
+        value, error = collect(future)
+        if error:
+            errors.append(f"{key}: {error}")
+        return value
+
+    rows = []
+    for (name, mode, current), future in jobs["loop"].items():
+        value = take(f"loop {name} {mode} {current * 1e9:g} nA", future)
+        if value:
+            rows.append(dict(corner=name, mode=mode, current=current, **value))
+    worst = wta_loop.least(rows) if rows else None
     matched = [row for row in rows if row["corner"] == "tt" and row["mode"] == "centroid"
                and math.isclose(row["current"], 10e-9)]
-    gm_id = matched[0]["ms_gm"] / matched[0]["ms_id"]
-    settle = {name: future.result() for name, future in jobs["settle"].items()}
-    slowest = max(settle, key=lambda name: math.inf if settle[name]["settle_s"] is None else settle[name]["settle_s"])
-    ceiling, leak, supply = (jobs[key].result() for key in ("ceiling", "leak", "supply"))
-    mirror_margin = min(point["phase_margin_deg"] for future in jobs["mirror"].values() for point in future.result())
+    gm_id = matched[0]["ms_gm"] / matched[0]["ms_id"] if matched else None
+    settle = {name: take(f"settle {name}", future) for name, future in jobs["settle"].items()}
+    settled = {name: point for name, point in settle.items() if point}
+    slowest = max(settled, key=lambda name: math.inf if settled[name]["settle_s"] is None else settled[name]["settle_s"],
+                  default=None)
+    ceiling, leak, supply, motion = (take(key, jobs[key]) for key in ("ceiling", "leak", "supply", "motion"))
+    mirror_points = [take(f"mirror {name}", future) for name, future in jobs["mirror"].items()]
+    mirror_points = [point for corner in mirror_points if corner for point in corner]
     result = {
-        "candidate": candidate.name, "label": candidate.label(), "rows": rows,
+        "candidate": candidate.name, "label": candidate.label(), "rows": rows, "errors": errors,
         "element_pm_deg": worst["phase_margin_deg"] if worst else None,
         "element_pm_at": f"{worst['corner']} {worst['mode']} {worst['current'] * 1e9:g} nA" if worst else "--",
-        "mirror_pm_deg": mirror_margin,
-        "sink_ss_cold_v": ceiling["sink_v"],
-        "mf_margin_v": ceiling["winner_d_v"] - ceiling["sink_v"],
-        "settle_tt_s": settle["tt"]["settle_s"], "settle_slowest_s": settle[slowest]["settle_s"],
-        "slowest": slowest,
-        "winner_v": min(point["winner_v"] for point in settle.values()),
-        "loser_v": max(point["loser_v"] for point in settle.values()),
-        "lag_s": jobs["motion"].result()["lag_s"],
-        "loser_out_ff_hot_v": max(leak["loser_out_v"], settle[LEAK_CORNER]["loser_v"]),
-        "supply_ua": 1e6 * supply["supply_a"],
+        "mirror_pm_deg": min((point["phase_margin_deg"] for point in mirror_points), default=None),
+        "sink_ss_cold_v": ceiling["sink_v"] if ceiling else None,
+        "mf_margin_v": ceiling["winner_d_v"] - ceiling["sink_v"] if ceiling else None,
+        "settle_tt_s": settle["tt"]["settle_s"] if settle["tt"] else None,
+        "settle_slowest_s": settled[slowest]["settle_s"] if slowest else None,
+        "slowest": slowest or "--",
+        "winner_v": min((point["winner_v"] for point in settled.values()), default=None),
+        "loser_v": max((point["loser_v"] for point in settled.values()), default=None),
+        "lag_s": motion["lag_s"] if motion else None,
+        "loser_out_ff_hot_v": max(value for value in (leak and leak["loser_out_v"],
+                                                      settle[LEAK_CORNER] and settle[LEAK_CORNER]["loser_v"])
+                                  if value is not None) if leak or settle[LEAK_CORNER] else None,
+        "supply_ua": 1e6 * supply["supply_a"] if supply else None,
         "gate_area_um2": gate_area(candidate),
         "gm_id": gm_id,
+        "sigma_pixel": None, "run_pass": None,
     }
-    result.update(matching(candidate, gm_id))
+    if gm_id:
+        result.update(matching(candidate, gm_id))
     return result
 
 
 def failures(row):
-    """The criteria of the study that a candidate misses."""
+    """The criteria of the study that a candidate misses; a figure that a failed run left empty is not judged, and
+    the failed runs are named instead."""
+
+    def above(key, limit):
+        return row[key] is not None and row[key] > limit
+
+    def below(key, limit):
+        return row[key] is not None and row[key] < limit
+
     found = []
-    if row["element_pm_deg"] is not None and row["element_pm_deg"] < wta_loop.PHASE_MARGIN_MIN_DEG:
+    if row.get("errors"):
+        found.append(f"{len(row['errors'])} runs failed")
+    if below("element_pm_deg", wta_loop.PHASE_MARGIN_MIN_DEG):
         found.append("element margin")
-    if row["mirror_pm_deg"] < mirror.PHASE_MARGIN_MIN_DEG:
+    if below("mirror_pm_deg", mirror.PHASE_MARGIN_MIN_DEG):
         found.append("mirror margin")
-    if row["sink_ss_cold_v"] > SINK_MAX_V:
+    if above("sink_ss_cold_v", SINK_MAX_V):
         found.append("group net")
-    if row["mf_margin_v"] < MF_MARGIN_MIN_V:
+    if below("mf_margin_v", MF_MARGIN_MIN_V):
         found.append("M_F headroom")
-    for key in ("settle_tt_s", "settle_slowest_s"):
-        if row[key] is None or row[key] > SETTLE_MAX_US * 1e-6:
-            found.append("row 4 settling")
-            break
-    if row["winner_v"] < WINNER_MIN_V or row["loser_v"] > LOSER_MAX_V or row["loser_out_ff_hot_v"] > LOSER_MAX_V:
+    if any(row[key] is None or row[key] > SETTLE_MAX_US * 1e-6 for key in ("settle_tt_s", "settle_slowest_s")):
+        found.append("row 4 settling")
+    if below("winner_v", WINNER_MIN_V) or above("loser_v", LOSER_MAX_V) or above("loser_out_ff_hot_v", LOSER_MAX_V):
         found.append("output levels")
-    if row["run_pass"] < 0.99:
+    if below("run_pass", 0.99):
         found.append("row 3 matching")
     return found
 
@@ -279,12 +354,14 @@ COLUMNS = ("candidate", "description", "element_pm_deg", "element_pm_at", "mirro
 
 
 def csv_line(row):
-    values = (row["candidate"], f"\"{row['label']}\"", wta_loop.number(row["element_pm_deg"], ".1f"), row["element_pm_at"],
-              f"{row['mirror_pm_deg']:.1f}", f"{row['sink_ss_cold_v']:.3f}", f"{row['mf_margin_v']:.3f}",
-              microseconds(row["settle_tt_s"]), microseconds(row["settle_slowest_s"]), row["slowest"],
-              f"{row['winner_v']:.3f}", f"{row['loser_v']:.3f}", microseconds(row["lag_s"]),
-              f"{row['loser_out_ff_hot_v']:.3f}", f"{100 * row['sigma_pixel']:.2f}", f"{row['run_pass']:.4f}",
-              f"{row['supply_ua']:.2f}", f"{row['gate_area_um2']:.0f}", "\"" + "; ".join(failures(row)) + "\"",
+    number = wta_loop.number
+    values = (row["candidate"], f"\"{row['label']}\"", number(row["element_pm_deg"], ".1f"), row["element_pm_at"],
+              number(row["mirror_pm_deg"], ".1f"), number(row["sink_ss_cold_v"], ".3f"),
+              number(row["mf_margin_v"], ".3f"), microseconds(row["settle_tt_s"]),
+              microseconds(row["settle_slowest_s"]), row["slowest"], number(row["winner_v"], ".3f"),
+              number(row["loser_v"], ".3f"), microseconds(row["lag_s"]), number(row["loser_out_ff_hot_v"], ".3f"),
+              number(row["sigma_pixel"] and 100 * row["sigma_pixel"], ".2f"), number(row["run_pass"], ".4f"),
+              number(row["supply_ua"], ".2f"), f"{row['gate_area_um2']:.0f}", "\"" + "; ".join(failures(row)) + "\"",
               "yes" if row["candidate"] == CHOSEN else "no")
     return ",".join(values)
 
@@ -299,15 +376,20 @@ def main(argv=None):
     chosen = [candidate for candidate in CANDIDATES if not args.only or candidate.name in args.only]
     if not chosen:
         sys.exit("wta_study: no candidate chosen")
+    rows = []
+    print(",".join(COLUMNS), flush=True)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         submitted = [(candidate, submit(candidate, pool)) for candidate in chosen]
-        rows = [study(candidate, jobs) for candidate, jobs in submitted]
+        for candidate, jobs in submitted:
+            rows.append(study(candidate, jobs))
+            print(csv_line(rows[-1]), flush=True)
+            for error in rows[-1]["errors"]:
+                print(f"  {candidate.name}: {error}", flush=True)
     for row in rows:
         candidate = next(candidate for candidate in chosen if candidate.name == row["candidate"])
         if args.loops:
-            wta_loop.write_csv(row["rows"], args.loops / f"wta_loop_{candidate.name}.csv", candidate)
+            wta_loop.write_csv(row["rows"], args.loops / f"study_{candidate.name}.csv", candidate)
     lines = [BANNER, ",".join(COLUMNS)] + [csv_line(row) for row in rows]
-    print("\n".join(lines[1:]))
     if args.csv:
         args.csv.write_text("\n".join(lines) + "\n")
 

@@ -4,9 +4,7 @@ Design review
 This table follows the findings of the review of the line detector
 architecture (DR1 to DR7), of the review of the output buffer and the light
 shield (DR8 and DR9), the cases of its second review (SR1 and SR2) and the
-tiler's rows of the review of the tile and the WTA loop (DR15 to DR17). The
-rows of that review on the WTA loop itself (DR10 to DR14) are not in the
-table yet, because the loop study that answers them is not built.
+review of the tile and the WTA loop (DR10 to DR17).
 Each row gives the failing case, the fix taken into the design, and the run
 or test that covers it. Where the part is not built yet, the row names the
 step of the order of work in which it will be, and the item stands in
@@ -73,8 +71,14 @@ step of the order of work in which it will be, and the item stands in
        100 nA) from 0.1 nA to 100 nA at all five corners, runs of
        2026-12-20 with the corner headers that follow signoff's resistor
        and capacitor corners (see Input mirror). ``test_mirror.py`` checks the
-       loop-gain method against a closed form. Open: row 4 itself, with the
-       ``settle`` bench on the tile (step 4).
+       loop-gain method against a closed form. The WTA loop added a
+       capacitor on the element's node ``a``, whose slew adds to the
+       mirror's settling. The sizing study of the element and the mirror
+       (``make wta_study``, 2026-12-20, see WTA element) keeps the mirror at
+       gain 1 and settles the row 4 case of one group, mirror and element
+       together with the outputs loaded, in 69.7 µs at tt and 83.0 µs at ss,
+       -40 °C with the chosen element. Open: row 4 on the extracted tile,
+       with the ``settle`` bench (step 4).
    * - DR4
      - high
      - 12 µm photo regions at the 17 µm pitch leave 5.0 µm between deep
@@ -191,6 +195,79 @@ step of the order of work in which it will be, and the item stands in
        at 1 µm less one grid unit from a photo region. The shield adds about
        4 fF from the mirror's MIM plate to ``VSS`` (10.9 fF against 6.9 fF of
        wiring on the follower's gate node in signoff's extraction).
+   * - DR10
+     - high
+     - Four elements on one group net with a 1 nA winner: a 20 pA, 1 µs
+       kick on the winner's ``a`` drives the operating point away, and the
+       extracted tile's settle case collapsed 7.6 µs after the move. M_S's
+       drain transcapacitance (about -57 fF at 1 nA) puts a
+       right-half-plane zero in the loop of ``a`` and the group net, and the
+       first review had checked only the input mirror's loop.
+     - The element and the input mirror are chosen together by one sizing
+       study judged on the loop gain. The choice (s24c90kp) has M_S of
+       24/2 µm, a 3.5/3.5 µm ``nfet_01v8`` gate capacitor on ``a``, and a
+       0.42/8 µm clamp on ``a`` whose gate follows the group net through a
+       4/0.5 µm pfet follower in every element. The mirror is kept.
+     - Shown: ``make wta_loop`` on the drawn element, run of 2026-12-20:
+       -79.2° to -61.7° from 0.1 nA to 36 nA in both modes at all five
+       corners, and all 25 kicks lost (``test_wta_decision.py`` keeps its
+       least-margin point as a strict expected failure). Done for the
+       choice, as a schematic with the drawn element's extracted wiring:
+       at least 49.3° and all 25 kicks held (see WTA element, Sizing study),
+       held to 45° at its least-margin point by ``test_wta_decision.py``.
+       Open: the drawn choice, and the row 4 case on the extracted tile
+       (step 4).
+   * - DR11
+     - high
+     - The run-time plan counted about 180 tile runs where the benches need
+       about 290, the measured settle transients would take 17,000 s to
+       24,000 s of one core, and the operating points with five bright
+       pixels failed gmin stepping.
+     - About 6,000 s of one core for every tile bench, settled states as DC
+       sweeps with continuation, transients well under a minute, every bench
+       timed before it enters CI.
+     - Open: the run-time table comes with the tile bench frame (step 4).
+       Found so far on the study's benches: operating points with the
+       ``output_load`` cells fail gmin and source stepping at some corners,
+       or fall back to ngspice's transient operating point, which leaves
+       currents out of balance. The study refuses that fallback and takes
+       nodesets on ``out`` or a 1 TΩ shunt (see WTA element, Limits of the
+       study).
+   * - DR12
+     - high
+     - A capacitor on ``a`` sized for the margin at 36 nA makes a 1 nA winner
+       take about 250 µs to move, and a mirror gain of 10 breaks the
+       mirror's margin and the group net's ceiling.
+     - One study of the element and the mirror with the mirror's margin, the
+       group net at ss, -40 °C, row 4, the row 6 motion lag and row 3 as its
+       criteria. Halving M_S's area halves the capacitor, and the clamp cuts
+       the winner's swing to about 0.3 V.
+     - Done: ``make wta_study``, run of 2026-12-20
+       (``analysis/wta_sizing.csv``, eight candidates). The choice keeps the
+       mirror at 54.5°, the group net at 0.441 V, row 4 at 69.7 µs (tt) and
+       83.0 µs (ss, -40 °C), a motion lag of 41.8 µs and a pixel sigma of
+       1.99 %. 200 fF on the drawn M_S takes 221 µs and 256 µs, and a
+       mirror gain of 2 leaves the element 33.5°.
+   * - DR13
+     - medium
+     - A filtered M_S gate (-32° with 100 MΩ, a 272 µs lag with 1 GΩ) and a
+       smaller M_S alone (-30° at 36 nA, 3.1 % per pixel) cannot fix the
+       loop.
+     - Dropped as candidates on their own. The study reshapes M_S with the
+       capacitor: 24/2 µm has a third of the drawn M_S's transcapacitance
+       at 36 nA and keeps the pixel sigma at 1.99 % against 2.57 %.
+     - The sizing table (see WTA element, Sizing study). The filtered gate
+       was not run again.
+   * - DR14
+     - medium
+     - The kick test's verdict depended on the time step: the same element
+       left its operating point after 0.11 µs at a 2 ns maximum step and
+       held until about 5 µs at 0.5 µs.
+     - Stability is judged by the loop gain, and every kick test runs with a
+       maximum step of 1 ns.
+     - Done: ``make wta_loop`` and the choice's loop table, run of
+       2026-12-20 (1 ns steps, 25 kicks each). Not run: the kick at 0.1 nA
+       in maximum mode, which would take about 2,400 s of one core.
    * - DR15
      - high
      - A tile dict named ``output_load.tcl`` (or ``sink_tap.tcl``) built

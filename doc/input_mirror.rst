@@ -257,6 +257,30 @@ The overshoot agrees with a second-order loop of that margin (the test
 At 125 °C the photodiode's dark current, 2.75 nA, adds to the input, so the
 0.1 nA points there behave like 3 nA.
 
+Current gain
+------------
+
+The input mirror and the WTA element were chosen together in the sizing
+study of the element (see WTA element, Sizing study), because a current
+gain G in the mirror speeds the winner's node ``a`` by G. The study tried
+G = 2, with the output stack drawn twice in parallel, beside the element
+with a 24/2 µm M_S, 80 fF on ``a`` and the clamp. The table gives the run of
+``make wta_study`` of 2026-12-20 (``analysis/wta_sizing.csv``).
+
+.. csv-table::
+   :header-rows: 1
+
+   "Mirror gain", "Mirror margin", "Element margin", "Row 4, tt / ss, -40 °C", "Group net, ss, -40 °C", "Pixel sigma"
+   "1 (s24c80k)", "54.5°", "45.7°", "67 µs / 78 µs", "0.441 V", "1.99 %"
+   "2 (s24c80kg2)", "51.5°", "33.5°", "47 µs / 52 µs", "0.461 V", "1.86 %"
+
+The gain leaves the mirror's own loop above 45° and the group net under
+0.5 V, but the element then carries twice the current, and its loop at the
+top of the range falls to 33.5°. The element chosen by the study (s24c90kp)
+settles the row 4 case in 83.0 µs at the slowest corner with the mirror at
+gain 1, so the mirror stays as drawn, and its margins, noise and supply
+figures above stand.
+
 Noise
 -----
 

@@ -33,6 +33,12 @@ the pixel current. Per cell it lies between 0.174 µA (ss, -40 °C) and
 0.229 µA (ff, 125 °C) at 10 nA. At 125 °C the drawn photodiode's dark
 current of 2.75 nA is mirrored too and is included in that figure.
 
+The element chosen by the sizing study of the WTA loop (see WTA element,
+Sizing study) adds a clamp follower biased from ``vsp`` in every element.
+On the study's maximum-mode bench at tt it draws 2.0 µA more than the drawn
+element (``make wta_study``, 2026-12-20), which would take the centroid
+total to about 25.5 µA once it is drawn. The table keeps the drawn cells.
+
 The table holds operating points only. While a buffer's Schmitt trigger
 switches on a slowly moving ``out``, its inverter draws up to 11.7 µA from
 ``VDDD`` for 2.4 µs to 4.1 µs (``make output_load``). The supply bench must

@@ -190,8 +190,6 @@ def test_pixel_clamp_puts_its_follower_in_the_element():
     assert (found["XCL"][2]["w"], found["XCL"][2]["l"]) == ("0.42", "8")
 
 
-@pytest.mark.xfail(strict=True, reason="element() reads any clamp_scope other than 'pixel' as 'group', so a "
-                                       "misspelt scope builds the group clamp instead of being refused")
 def test_unknown_clamp_scope_is_refused():
     candidate = Candidate("typo", clamp=(0.42, 8.0), clamp_follower=(4.0, 0.5), clamp_scope="pixels")
     with pytest.raises(ValueError):
@@ -334,10 +332,35 @@ def test_opened_netlist_opens_only_the_winner(tmp_path):
 
 
 def test_output_loads_bring_in_the_output_load(tmp_path):
-    lines = wta_loop.netlist(Bench(DRAWN, "centroid", {}, loads="output"), corners()["tt"], leaves(tmp_path))
+    lines = wta_loop.netlist(Bench(DRAWN, "centroid", wta_loop.inputs(1e-9), loads="output"), corners()["tt"],
+                             leaves(tmp_path))
     assert any(line.startswith(".subckt output_load") for line in "\n".join(lines).splitlines())
     assert len([line for line in instances(lines, "xo") if line.endswith("output_load")]) == 4
     assert len(instances(lines, "cbit")) == 4
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    assert len(nodesets) == 4
+    assert nodesets[2] == ".nodeset v(out10)=1.7"
+    assert all(line.endswith(")=0") for index, line in enumerate(nodesets) if index != 2)
+    unset = wta_loop.netlist(Bench(DRAWN, "centroid", wta_loop.inputs(1e-9), loads="output", nodesets=False),
+                             corners()["tt"], leaves(tmp_path))
+    assert not [line for line in unset if line.startswith(".nodeset")]
+
+
+def test_output_loads_need_a_winner(tmp_path):
+    with pytest.raises(ValueError, match="winners"):
+        wta_loop.netlist(Bench(DRAWN, "centroid", {}, loads="output"), corners()["tt"], leaves(tmp_path))
+    lines = wta_loop.netlist(Bench(DRAWN, "centroid", {}, loads="output", winners=(5,)), corners()["tt"],
+                             leaves(tmp_path))
+    assert [line for line in lines if line.startswith(".nodeset v(out5)=1.7")]
+
+
+@pytest.mark.parametrize("first, second", [(2e-9, 1e-9), (1e-9, 2e-9)])
+def test_expected_winner_is_the_largest_input_of_each_group(first, second):
+    inputs = {pixel: 0.1e-9 for pixel in range(20)}
+    inputs[5], inputs[15] = first, second
+    assert Bench(DRAWN, "centroid", inputs).expected_winners() == {5 if first > second else 15}
+    inputs[3] = 5e-9
+    assert Bench(DRAWN, "maximum", inputs).expected_winners() == {3}
 
 
 def test_unknown_loads_are_refused(tmp_path):
@@ -429,8 +452,6 @@ def test_missing_node_of_the_line_is_refused():
         state("maximum", sink3=None)
 
 
-@pytest.mark.xfail(strict=True, reason="operating_point() reads d10 and the out nodes without listing them as "
-                                       "needed, so their absence raises a KeyError instead of a SimulationError")
 @pytest.mark.parametrize("loads, name", [("diode", "d10"), ("output", "out10"), ("output", "out5")])
 def test_missing_winner_d_or_output_is_refused(loads, name):
     with pytest.raises(SimulationError):
@@ -443,8 +464,6 @@ def test_garbled_node_is_refused(value):
         state(a5=value)
 
 
-@pytest.mark.xfail(strict=True, reason="operating_point() takes branch currents without the rail test and never "
-                                       "checks them for finiteness, so a nan supply current is returned")
 def test_nan_supply_current_is_refused():
     with pytest.raises(SimulationError):
         state(**{"vdd#branch": "nan"})
@@ -544,8 +563,6 @@ def test_garbled_loop_gain_is_refused(frequencies, gains):
         wta_loop.loop_margin(frequencies, gains)
 
 
-@pytest.mark.xfail(strict=True, reason="loop_margin() returns (None, None) for any sweep below 1 before checking "
-                                       "it, so a sweep with missing or falling frequencies passes as a held loop")
 @pytest.mark.parametrize("frequencies, gains", [
     ([1.0, 10.0, 100.0], [0.5, 0.4]),
     ([100.0, 10.0, 1.0], [0.5, 0.4, 0.3]),
@@ -658,8 +675,6 @@ def test_empty_kick_run_is_refused():
         wta_loop.kick_verdict([], [], [], KICK_AT_S)
 
 
-@pytest.mark.xfail(strict=True, reason="kick_verdict() never compares the lengths of the time points and the two "
-                                       "waveforms, so a truncated waveform is read against the wrong times")
 @pytest.mark.parametrize("channel", [1, 2])
 def test_kick_waveforms_of_unequal_length_are_refused(channel):
     columns = list(kick(a_end=1.02, sink_end=0.32))
@@ -731,9 +746,6 @@ def test_csv_row_writes_the_kick():
     assert fields[6:9] == ["yes", "0.400", "12.100"]
 
 
-@pytest.mark.xfail(strict=True, reason="csv_row() takes the device figures from COLUMNS[15:], which skips ms_gm, so "
-                                       "every row is one field short and each device figure sits under the column "
-                                       "before its own")
 def test_csv_row_puts_every_figure_under_its_column(tmp_path):
     path = tmp_path / "loop.csv"
     wta_loop.write_csv([table_row(ca_cgg=1.2e-13)], path, DRAWN)

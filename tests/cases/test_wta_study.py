@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import hand, wta_loop, wta_study  # noqa: E402
 from analysis.kit import SimulationError  # noqa: E402
-from analysis.wta_loop import Candidate  # noqa: E402
+from analysis.kit import corners  # noqa: E402
+from analysis.wta_loop import DRAWN, Bench, Candidate  # noqa: E402
 
 STEP_S = 1 / 2e6
 START_S = wta_study.SETTLE_AT_S
@@ -163,9 +164,6 @@ def test_switch_of_a_missing_output_raises():
         wta_study.switch_time(times(), waves, NEW, OLD)
 
 
-@pytest.mark.xfail(strict=True, reason="switch_time() never compares the lengths of the time points and the "
-                                       "waveforms, so waveforms longer or shorter than the time points are read "
-                                       "against the wrong times as long as the switch comes early")
 @pytest.mark.parametrize("cut", [slice(0, POINTS - 1), slice(0, POINTS + 1)])
 def test_switch_of_unequal_lengths_is_refused(cut):
     waves = {pixel: (values + [values[-1]])[cut] for pixel, values in move(30, 30).items()}
@@ -246,9 +244,6 @@ def test_mirror_gain_adds_six_output_devices():
         pytest.approx(6 * 0.42 * 10)
 
 
-@pytest.mark.xfail(strict=True, reason="gate_area() counts a quarter of the clamp follower for every candidate, "
-                                       "but with clamp_scope 'pixel' element() puts a whole follower and its bias "
-                                       "in every element, so s24c90kp is 2.76 um2 short")
 def test_gate_area_with_a_clamp_in_every_element_by_hand():
     # M_S 24/2, M_F 2/0.5, capacitor 3.5/3.5, clamp 0.42/8, the element's own 4/0.5 follower and 0.42/4 bias
     expected = 48 + 1 + 12.25 + 3.36 + 2 + 1.68
@@ -378,3 +373,37 @@ def test_settle_bench_moves_the_step_from_pixel_10_to_15():
     assert bench.extra[1].split()[:3] == [f"imove{NEW}", f"pd{NEW}", "0"]
     assert all(line.endswith(f"{step:g})") for line in bench.extra)
     assert NEW in bench.pixels() and OLD in bench.pixels()
+
+
+# operating-point strategies
+
+def test_operating_strategy_takes_the_first_way_that_converges(monkeypatch, tmp_path):
+    tried = []
+
+    def fake(folder, name, deck):
+        tried.append(("rshunt" in deck, ".nodeset" in deck))
+        if len(tried) < 3:
+            raise SimulationError(f"attempt {len(tried)} failed")
+        return "converged"
+
+    monkeypatch.setattr(wta_study.wta_loop, "run_stepped", fake)
+    monkeypatch.setattr(wta_study.wta_loop, "operating_point", lambda output, bench, vdd: {})
+    bench = Bench(DRAWN, "centroid", wta_loop.inputs(1e-9), loads="output")
+    strategy, output = wta_study.operating_strategy(bench, corners()["tt"], tmp_path)
+    assert tried == [(True, True), (False, True), (True, False)]
+    assert strategy == (False, True) and output == "converged"
+
+
+def test_operating_strategy_fails_when_no_way_converges(monkeypatch, tmp_path):
+    def fake(folder, name, deck):
+        raise SimulationError("singular")
+
+    monkeypatch.setattr(wta_study.wta_loop, "run_stepped", fake)
+    bench = Bench(DRAWN, "centroid", wta_loop.inputs(1e-9), loads="output")
+    with pytest.raises(SimulationError, match="no operating point"):
+        wta_study.operating_strategy(bench, corners()["tt"], tmp_path)
+
+
+def test_operating_strategy_leaves_diode_loads_alone(tmp_path):
+    bench = Bench(DRAWN, "centroid", wta_loop.inputs(1e-9))
+    assert wta_study.operating_strategy(bench, corners()["tt"], tmp_path) == ((True, False), None)
