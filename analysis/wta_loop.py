@@ -14,17 +14,15 @@ from analysis.mirror import (PD_V, PHOTODIODE_AREA_UM2, PHOTODIODE_PERIMETER_UM,
 
 BUILD = ROOT / "build" / "wta_loop"
 EXTRACTED = ROOT / "build" / "extracted"
-LOOP_CSV = ROOT / "analysis" / "wta_loop.csv"
 BANNER = "# written by analysis/wta_loop.py"
 
 PIXELS = 20
 GROUPS = 5
 WINNER = 10
 HUB = 2
-SINK_A = 1.5e-6
 STARVE_A = 0.1e-6
 BIT_LOAD_F = 10e-12
-# extracted group-net wiring of the default tile, least and most of the five nets
+# extracted group-net wiring of the default tile, least and most of the five nets; the benches take the most
 TRACK_F = (261e-15, 350e-15)
 
 LOOP_CURRENTS = (0.1e-9, 0.3e-9, 1e-9, 3e-9, 10e-9, 36e-9)
@@ -48,10 +46,10 @@ class Candidate:
     name: str
     ms: tuple = (12.0, 8.0)
     ms_model: str = "nfet_01v8"
-    # gate capacitor on a: (model, w, l) with its source, drain and body on VSS, or a MIM (side, side)
+    # capacitor on a: (model, w, l), a transistor's gate with its source, drain and body on VSS, or a MIM to VSS
     cap: tuple = ()
-    # follower from VDD on a: (w, l), gate on vclamp, which is clamp_v or, with a clamp_follower (w, l), one
-    # pfet follower for each group with its gate on the group net and its bias from vsp
+    # follower from VDD on a: (w, l), its gate at clamp_v or, with a clamp_follower (w, l), on a pfet follower of
+    # the group net biased from vsp
     clamp: tuple = ()
     clamp_v: float = 1.2
     clamp_follower: tuple = ()

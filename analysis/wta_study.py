@@ -288,6 +288,8 @@ def study(candidate, jobs):
     ceiling, leak, supply, motion = (take(key, jobs[key]) for key in ("ceiling", "leak", "supply", "motion"))
     mirror_points = [take(f"mirror {name}", future) for name, future in jobs["mirror"].items()]
     mirror_points = [point for corner in mirror_points if corner for point in corner]
+    leaks = [point["loser_out_v"] if key == "leak" else point["loser_v"]
+             for key, point in (("leak", leak), ("settle", settle[LEAK_CORNER])) if point]
     result = {
         "candidate": candidate.name, "label": candidate.label(), "rows": rows, "errors": errors,
         "element_pm_deg": worst["phase_margin_deg"] if worst else None,
@@ -301,9 +303,7 @@ def study(candidate, jobs):
         "winner_v": min((point["winner_v"] for point in settled.values()), default=None),
         "loser_v": max((point["loser_v"] for point in settled.values()), default=None),
         "lag_s": motion["lag_s"] if motion else None,
-        "loser_out_ff_hot_v": max(value for value in (leak and leak["loser_out_v"],
-                                                      settle[LEAK_CORNER] and settle[LEAK_CORNER]["loser_v"])
-                                  if value is not None) if leak or settle[LEAK_CORNER] else None,
+        "loser_out_ff_hot_v": max(leaks, default=None),
         "supply_ua": 1e6 * supply["supply_a"] if supply else None,
         "gate_area_um2": gate_area(candidate),
         "gm_id": gm_id,

@@ -99,8 +99,8 @@ net through M_F as a source follower, and the group net drives ``a`` back
 through M_S, whose gate is on it. At low frequency this is negative feedback
 with a gain of gm_S over the conductance at ``a``. In the kit's models the
 drain charge of M_S also moves with its gate: the transcapacitance C_dg of
-the 12/8 µm M_S is about -53 fF at 1 nA and -110 fF at 36 nA, against a few
-femtofarads on ``a``. As the gate rises, this pushes current into ``a``,
+the 12/8 µm M_S is -57 fF at 1 nA and -110 fF at 36 nA at tt (loop table
+of the drawn element), against about 10 fF on ``a``. As the gate rises, this pushes current into ``a``,
 so the loop has a right-half-plane zero at gm_S / (2π |C_dg|). Above the
 pole on ``a`` the loop gain falls to a plateau of about
 k |C_dg| / C_a, where k is the follower's gain (gm_F over gm_F + gmbs_F),

@@ -407,3 +407,53 @@ def test_operating_strategy_fails_when_no_way_converges(monkeypatch, tmp_path):
 def test_operating_strategy_leaves_diode_loads_alone(tmp_path):
     bench = Bench(DRAWN, "centroid", wta_loop.inputs(1e-9))
     assert wta_study.operating_strategy(bench, corners()["tt"], tmp_path) == ((True, False), None)
+
+
+# the study's aggregation
+
+def done(value):
+    from concurrent.futures import Future
+    future = Future()
+    if isinstance(value, Exception):
+        future.set_exception(value)
+    else:
+        future.set_result(value)
+    return future
+
+
+def fake_jobs(margins, settles, leak_v, settle_leak_v, failing=None):
+    names = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+    point = dict(sink_v=0.4, winner_a_v=1.0, loser_a_v=0.6, winner_d_v=1.3, supply_a=1e-5, ms_gm=2.6e-7, ms_id=1e-8,
+                 unity_hz=1e5, dc_gain=100.0)
+    loop = {("tt", "centroid", 1e-8): done(dict(point, phase_margin_deg=margins[0])),
+            ("ff_cold", "maximum", 3.6e-8): done(dict(point, phase_margin_deg=margins[1]))}
+    settle = {name: done(dict(settle_s=settles.get(name, 50e-6), winner_v=1.6,
+                              loser_v=settle_leak_v if name == "ff_hot" else 0.01)) for name in names}
+    if failing:
+        settle[failing] = done(SimulationError("no convergence"))
+    state = dict(sink_v=0.45, winner_d_v=0.9, loser_out_v=leak_v, supply_a=1.5e-5)
+    return {"loop": loop, "settle": settle, "motion": done({"lag_s": 40e-6}), "ceiling": done(state),
+            "leak": done(state), "supply": done(state),
+            "mirror": {name: done([{"phase_margin_deg": 54.5}, {"phase_margin_deg": 60.0}]) for name in names}}
+
+
+@pytest.mark.parametrize("margins", [(60.0, 49.0), (49.0, 60.0)])
+def test_study_takes_the_least_margin_and_the_slowest_corner(margins):
+    row = wta_study.study(DRAWN, fake_jobs(margins, {"ss_cold": 83e-6, "ff_cold": 70e-6}, 0.1, 0.2))
+    assert row["element_pm_deg"] == 49.0
+    assert row["element_pm_at"] == ("ff_cold maximum 36 nA" if margins[1] == 49.0 else "tt centroid 10 nA")
+    assert row["slowest"] == "ss_cold" and row["settle_slowest_s"] == 83e-6
+    assert row["mirror_pm_deg"] == 54.5 and row["errors"] == []
+
+
+@pytest.mark.parametrize("leak_v, settle_leak_v", [(0.1, 0.2), (0.2, 0.1)])
+def test_study_takes_the_higher_loser_at_ff_hot(leak_v, settle_leak_v):
+    row = wta_study.study(DRAWN, fake_jobs((60.0, 50.0), {}, leak_v, settle_leak_v))
+    assert row["loser_out_ff_hot_v"] == 0.2
+
+
+def test_study_names_a_failed_run_and_keeps_the_candidate():
+    row = wta_study.study(DRAWN, fake_jobs((60.0, 50.0), {}, 0.1, 0.2, failing="ss_cold"))
+    assert len(row["errors"]) == 1 and "settle ss_cold" in row["errors"][0]
+    assert "1 runs failed" in wta_study.failures(row)
+    assert wta_study.csv_line(row).startswith("drawn,")
