@@ -36,7 +36,7 @@ SETTLE_HIGH_A = 1e-9
 SETTLE_LOW_A = 0.1e-9
 SETTLE_AT_S = 10e-6
 SETTLE_WINDOW_S = 400e-6
-SETTLE_STEP_S = 0.5e-6
+TRANSIENT_STEP_S = 0.5e-6
 SETTLE_MAX_US = 100.0
 WINNER_MIN_V = 1.2
 LOSER_MAX_V = 0.3
@@ -85,9 +85,10 @@ def motion_bench(candidate):
 
 
 # Operating points with twenty or four output loads fail gmin and source stepping, or converge to a state beyond
-# the rails, at some corners and for some candidates, in ngspice's handling of the load resistor's voltage-dependent
-# body. Each bench with output loads therefore takes the first of these ways that converges to a physical state:
-# nodesets on out, a 1 TOhm shunt on every node (1 pA at 1 V, 0.1 % of a 1 nA winner), both or neither.
+# the rails, at some corners and for some candidates, with singular matrices on the inner nodes of the load
+# resistors, whose body resistance depends on its voltage. Each bench with output loads therefore takes the first
+# of these ways that converges to a physical state: nodesets on out, a 1 TOhm shunt on every node (1 pA at 1 V,
+# 0.1 % of a 1 nA winner), both or neither. Its transient then starts from the same netlist and options.
 STRATEGIES = ((True, True), (True, False), (False, True), (False, False))
 
 
@@ -119,7 +120,7 @@ def transient_deck(bench, corner, stop, title, shunt=False):
     lines[0] = f"* {title} at {corner['name']}"
     outputs = [f"v(out{pixel})" for pixel in bench.pixels()]
     lines += [".option method=gear", ".control", "set wr_singlescale", "set wr_vecnames",
-              "op", "print all", "save " + " ".join(outputs), f"tran {SETTLE_STEP_S / 5:g} {stop:g} 0 {SETTLE_STEP_S:g}",
+              "save " + " ".join(outputs), f"tran {TRANSIENT_STEP_S / 5:g} {stop:g} 0 {TRANSIENT_STEP_S:g}",
               "wrdata outputs.txt " + " ".join(outputs), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,9 +172,8 @@ def settle_point(candidate, corner, folder):
     bench = settle_bench(candidate)
     (nodesets, shunt), _ = operating_strategy(bench, corner, folder)
     bench = replace(bench, nodesets=nodesets)
-    output = wta_loop.run_stepped(folder, "settle.sp", transient_deck(bench, corner, SETTLE_AT_S + SETTLE_WINDOW_S,
+    wta_loop.run_stepped(folder, "settle.sp", transient_deck(bench, corner, SETTLE_AT_S + SETTLE_WINDOW_S,
                                                                       "row 4 settling", shunt))
-    wta_loop.operating_point(output, bench, corner["vdd"])
     times, waves = outputs(folder, bench.pixels(), corner["vdd"])
     settle, winner_v, loser_v = settle_time(times, waves, SETTLE_TO, SETTLE_AT_S)
     return {"settle_s": settle, "winner_v": winner_v, "loser_v": loser_v}
@@ -183,9 +183,8 @@ def motion_point(candidate, corner, folder):
     bench = motion_bench(candidate)
     (nodesets, shunt), _ = operating_strategy(bench, corner, folder)
     bench = replace(bench, nodesets=nodesets)
-    output = wta_loop.run_stepped(folder, "motion.sp", transient_deck(bench, corner, MOTION_WINDOW_S,
+    wta_loop.run_stepped(folder, "motion.sp", transient_deck(bench, corner, MOTION_WINDOW_S,
                                                                       "row 6 moving spot", shunt))
-    wta_loop.operating_point(output, bench, corner["vdd"])
     times, waves = outputs(folder, bench.pixels(), corner["vdd"])
     crossing = ((MOTION_FROM + MOTION_TO) / 2 - SPOT_START_PX) / SPOT_SPEED_PX_S
     switched = switch_time(times, waves, MOTION_TO, MOTION_FROM)
@@ -335,7 +334,8 @@ def failures(row):
         found.append("group net")
     if below("mf_margin_v", MF_MARGIN_MIN_V):
         found.append("M_F headroom")
-    if any(row[key] is None or row[key] > SETTLE_MAX_US * 1e-6 for key in ("settle_tt_s", "settle_slowest_s")):
+    # in microseconds, rounded, so that a settling of exactly 100 us is not lost to the binary 1e-6
+    if any(row[key] is None or round(row[key] * 1e6, 6) > SETTLE_MAX_US for key in ("settle_tt_s", "settle_slowest_s")):
         found.append("row 4 settling")
     if below("winner_v", WINNER_MIN_V) or above("loser_v", LOSER_MAX_V) or above("loser_out_ff_hot_v", LOSER_MAX_V):
         found.append("output levels")
