@@ -100,11 +100,12 @@ through M_S, whose gate is on it. At low frequency this is negative feedback
 with a gain of gm_S over the conductance at ``a``. In the kit's models the
 drain charge of M_S also moves with its gate: the transcapacitance C_dg of
 the 12/8 µm M_S is -57 fF at 1 nA and -110 fF at 36 nA at tt (loop table
-of the drawn element), against about 10 fF on ``a``. As the gate rises, this pushes current into ``a``,
-so the loop has a right-half-plane zero at gm_S / (2π |C_dg|). Above the
+of the drawn element), against about 10 fF on ``a``. As the gate rises,
+this pushes current into ``a``, so the loop has a right-half-plane zero at
+gm_S / (2π |C_dg|). Above the
 pole on ``a`` the loop gain falls to a plateau of about
 k |C_dg| / C_a, where k is the follower's gain (gm_F over gm_F + gmbs_F),
-with a phase of -180°. A plateau above 1 is an unstable loop, and only the
+with a phase of -180°. A plateau above 1 is an unstable loop, and the
 capacitance on ``a`` against |C_dg| sets it.
 
 ``make wta_loop`` (``analysis/wta_loop.py``) measures the loop gain of the
@@ -134,8 +135,8 @@ its 200 µs on twenty mirrors would take about 2,400 s of one core.
 The drawn element is unstable. The run of ``make wta_loop`` of 2026-12-20
 (``analysis/wta_loops/wta_loop_drawn.csv``) gives a phase margin of -79.2°
 to -61.7° over the whole range, both modes and all five corners, and every
-one of the 25 kicks runs away (``a`` ends 0.23 V to 2.0 V from where it
-started). The study below chooses the element that replaces it, and
+one of the 25 kicks runs away (``a`` or the group net ends 0.23 V to
+2.0 V from where it started). The study below chooses the element that replaces it, and
 ``test_wta_decision.py`` keeps the drawn element's least-margin point as a
 listed miss (a strict expected failure) until the choice is drawn.
 
@@ -265,7 +266,8 @@ analysis.wta_loop --candidate chosen``, the second step of
 36 nA, and all 25 kicks hold. At ff, 125 °C and 0.1 nA the loop gain stays
 below 1 at every frequency, in both modes, so the loop has no crossing
 there. The photodiode's dark current at 125 °C leaves the winner only 3 %
-above the losers, and the clamp carries part of its ``a``.
+above the losers, and its ``a`` sits 30 mV to 36 mV above theirs, where the
+DC loop gain is 0.19 to 0.95.
 ``test_wta_decision.py`` runs the choice at its least-margin point and holds
 it to 45° and to the table, and checks every kick in the table.
 
