@@ -340,19 +340,11 @@ def wta_loop_margin(gm_s, cdg, g_a, c_a, gm_f, gmbs_f, c_g, points=4000):
             raise ValueError(f"{name} must be positive, got {value}")
     if cdg > 0:
         raise ValueError(f"cdg = {cdg:g} F is positive, so it is not the kit's drain transcapacitance")
+    # mirror.py imports this module, so its phase-margin reader is taken here
+    from analysis.mirror import phase_margin
     frequencies = [10 ** (10 * index / points) for index in range(points + 1)]
     gains = [wta_loop_gain(f, gm_s, cdg, g_a, c_a, gm_f, gmbs_f, c_g) for f in frequencies]
-    if abs(gains[0]) <= 1:
-        raise ValueError("the hand model's loop gain is not above 1 at 1 Hz")
-    phase = 0.0
-    previous = gains[0]
-    for frequency, gain, last in zip(frequencies[1:], gains[1:], frequencies):
-        step = cmath.phase(gain / previous)
-        phase += step
-        if abs(gain) < 1 <= abs(previous):
-            return frequency, 180.0 + math.degrees(cmath.phase(gains[0]) + phase)
-        previous = gain
-    raise ValueError("the hand model's loop gain does not fall below 1 by 10 GHz")
+    return phase_margin(frequencies, gains)
 
 
 def read_wta_loop_point(path=WTA_LOOP_CSV, point=WTA_LOOP_POINT):

@@ -244,6 +244,7 @@ def netlist(bench, corner, folder=EXTRACTED):
                       f"xcb{group} vclamp{group} vsp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4"]
         if bench.mode == "maximum" and group != HUB:
             lines.append(f"xmerge{group} sink{group} sink{HUB} vr 0 merge_switch")
+    winners = bench.expected_winners() if bench.loads == "output" else set()
     for pixel in bench.pixels():
         group = pixel % GROUPS
         opened = bench.opened and pixel == WINNER
@@ -252,12 +253,11 @@ def netlist(bench, corner, folder=EXTRACTED):
                   f"area={PHOTODIODE_AREA_UM2:g} perim={PHOTODIODE_PERIMETER_UM:g}",
                   f"iph{pixel} pd{pixel} 0 dc {bench.inputs.get(pixel, 0):g}",
                   f"xe{pixel} a{pixel} d{pixel} sink{group} 0 VDD {clamp_gate(candidate, group)}"
-                  + (f" gs wta_element_open" if opened else " wta_element"),
-]
+                  + (" gs wta_element_open" if opened else " wta_element")]
         if bench.loads == "output":
             # the operating point starts from the expected outputs; a nodeset on the Schmitt triggers' nodes as
             # well made gmin and source stepping fail
-            high = pixel in bench.expected_winners()
+            high = pixel in winners
             lines += [f"xo{pixel} d{pixel} out{pixel} bit{pixel} vsp VDD 0 VDDD 0 output_load",
                       f"cbit{pixel} bit{pixel} 0 {BIT_LOAD_F:g}"]
             if bench.nodesets:

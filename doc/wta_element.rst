@@ -286,8 +286,8 @@ gates and 7.3 fF of cell wiring each. The small-signal values come from the
 operating point of the loop run. g_a is taken from the simulated DC gain,
 because the input mirror's output conductance is not modelled. The run of
 2026-12-20 gives a right-half-plane zero at 3.77 MHz, a group-net pole at
-5.55 MHz and a plateau of 0.325, a unity-gain frequency of 1.27 MHz against
-1.08 MHz simulated, and a phase margin of 59.0° against 59.7°.
+5.55 MHz and a plateau of 0.325, a unity-gain frequency of 1.26 MHz against
+1.08 MHz simulated, and a phase margin of 59.2° against 59.7°.
 ``test_wta_decision.py`` holds the two within 8° and the unity frequencies
 within a factor of 1.3, and checks that half or twice C_dg, gm_S or the
 capacitor breaks that agreement.
