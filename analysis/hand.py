@@ -9,6 +9,7 @@ import re
 import sys
 from fractions import Fraction
 from pathlib import Path
+from typing import NamedTuple
 
 from scipy import integrate, optimize, special, stats
 
@@ -232,46 +233,28 @@ def plain_number(text, what):
     return value
 
 
-def read_ms_size(path=WTA_SCHEMATIC, instance="xms", subckt="wta_element"):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: wta_element schematic is missing")
+class MsSize(NamedTuple):
+    width: float
+    length: float
+    fingers: int
 
-    inside = found = False
-    matches = []
-    for line in spice_lines(path.read_text()):
-        tokens = line.split()
-        keyword = tokens[0].lower()
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt:
-            inside = found = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword == instance:
-            matches.append(line)
-    if not found:
-        raise ValueError(f"{path}: no .subckt {subckt}")
-    if not matches:
-        raise ValueError(f"{path}: .subckt {subckt} has no instance {instance.upper()}")
-    if len(matches) > 1:
-        raise ValueError(f"{path}: instance {instance.upper()} appears {len(matches)} times")
+    @property
+    def area(self):
+        return self.width * self.length
 
-    line = matches[0]
-    positional = line.split("=", 1)[0].split()[:-1] if "=" in line else line.split()
-    model = positional[-1].lower()
-    if not model.endswith(MS_DEVICE):
-        raise ValueError(f"{path}: {instance.upper()} is {positional[-1]}, expected a {MS_DEVICE}")
 
+def finger_size(line, what):
+    """Width, length and multiplier of one transistor line."""
     parameters = {}
     for key, value in re.findall(r"([A-Za-z_]\w*)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)", line):
         key = key.lower()
         if key in parameters:
-            raise ValueError(f"{path}: {instance.upper()} sets {key} twice")
+            raise ValueError(f"{what} sets {key} twice")
         parameters[key] = value
     for key in ("w", "l"):
         if key not in parameters:
-            raise ValueError(f"{path}: {instance.upper()} has no {key}=")
+            raise ValueError(f"{what} has no {key}=")
 
-    what = f"{path}: {instance.upper()}"
     width = plain_number(parameters["w"], f"{what} w")
     length = plain_number(parameters["l"], f"{what} l")
     multiplier = plain_number(parameters.get("m", "1"), f"{what} m")
@@ -285,6 +268,43 @@ def read_ms_size(path=WTA_SCHEMATIC, instance="xms", subckt="wta_element"):
         if value < MIN_DIMENSION_UM:
             raise ValueError(f"{what} {name} = {value:g} is below {MIN_DIMENSION_UM} um (metres instead of um?)")
     return width, length, int(multiplier)
+
+
+def read_ms_size(path=WTA_SCHEMATIC, subckt="wta_element"):
+    """M_S as the sum of its fingers, every device from a to VSS with its gate on sink, which must share one length."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: wta_element schematic is missing")
+
+    inside = found = False
+    fingers = []
+    for line in spice_lines(path.read_text()):
+        tokens = line.split()
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt:
+            inside = found = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] == "x":
+            positional = line.split("=", 1)[0].split()[:-1] if "=" in line else tokens
+            nodes = [node.lower() for node in positional[1:5]]
+            if len(positional) == 6 and nodes[1] == "sink" and sorted((nodes[0], nodes[2])) == ["a", "vss"]:
+                fingers.append((positional[0], positional[5], line))
+    if not found:
+        raise ValueError(f"{path}: no .subckt {subckt}")
+    if not fingers:
+        raise ValueError(f"{path}: .subckt {subckt} has no M_S (no device from a to VSS with its gate on sink)")
+
+    sizes = []
+    for name, model, line in fingers:
+        if not model.lower().endswith(MS_DEVICE):
+            raise ValueError(f"{path}: M_S finger {name} is {model}, expected a {MS_DEVICE}")
+        sizes.append(finger_size(line, f"{path}: {name}"))
+    lengths = sorted({length for _, length, _ in sizes})
+    if len(lengths) > 1:
+        raise ValueError(f"{path}: the fingers of M_S differ in length ({', '.join(f'{value:g}' for value in lengths)} um)")
+    return MsSize(sum(width * multiplier for width, _, multiplier in sizes), lengths[0],
+                  sum(multiplier for _, _, multiplier in sizes))
 
 
 def read_mirror(path=MIRROR_SIZING):
@@ -407,8 +427,8 @@ def report(table, ms_size, mirror=None, out=None, loop=None):
         print(f"{name} = {value}", file=out)
 
     avt, gm_id = ms_coefficients(table)
-    width, length, multiplier = ms_size
-    area = width * length * multiplier
+    width, length, fingers = ms_size
+    area = width * length
 
     print("[false_detection]", file=out)
     for n, k in ((PIXELS, GROUPS), (21, 5)):
@@ -451,7 +471,7 @@ def report(table, ms_size, mirror=None, out=None, loop=None):
     line("ms_area_min_um2", f"{min_ms_area(avt, gm_id, sigma_total):.2f}")
     line("ms_w_um", f"{width:g}")
     line("ms_l_um", f"{length:g}")
-    line("ms_m", multiplier)
+    line("ms_fingers", fingers)
     line("ms_area_um2", f"{area:.2f}")
     line("sigma_ms_pct", percent(sigma_drawn))
     line("mirror_left_pct", "none" if left is None else percent(left))

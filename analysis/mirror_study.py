@@ -129,8 +129,7 @@ def study(candidates=CANDIDATES, jobs=4):
     pelgrom = hand.read_pelgrom()
     avt_p = pelgrom["pfet_01v8"]["avt_mv_um"]
     avt_n, gm_id_n = hand.ms_coefficients(pelgrom)
-    width, length, multiplier = hand.read_ms_size()
-    sigma_ms = hand.sigma_ms(avt_n, gm_id_n, width * length * multiplier)
+    sigma_ms = hand.sigma_ms(avt_n, gm_id_n, hand.read_ms_size().area)
     margin = hand.matching_margin(gm_id_n)
     followers = [candidate for candidate in candidates if candidate.form == F]
 

@@ -42,7 +42,8 @@ KICK_HOLD_V = 0.01
 
 @dataclass(frozen=True)
 class Candidate:
-    """One element and input mirror: sizes in um, capacitor on a as a kit device."""
+    """One element and input mirror: sizes in um (M_S's width over all its fingers), capacitor on a as a kit
+    device."""
     name: str
     ms: tuple = (12.0, 8.0)
     ms_model: str = "nfet_01v8"
@@ -62,6 +63,8 @@ class Candidate:
         parts = [f"M_S {self.ms[0]:g}/{self.ms[1]:g}"]
         if self.ms_model != "nfet_01v8":
             parts[0] += f" {self.ms_model}"
+        if self.drawn:
+            parts[0] += f" in {MS_FINGERS} fingers"
         if self.cap:
             parts.append(f"{self.cap[0]} {self.cap[1]:g}/{self.cap[2]:g} on a")
         if self.clamp and self.clamp_follower:
@@ -75,10 +78,29 @@ class Candidate:
         return ", ".join(parts)
 
 
-DRAWN = Candidate("drawn", drawn=True)
+DRAWN = Candidate("drawn", ms=(24.0, 2.0), cap=("nfet_01v8", 3.5, 3.5), clamp=(0.42, 8.0), clamp_follower=(4.0, 0.5),
+                  clamp_scope="pixel", drawn=True)
 
 
 # netlists
+
+PORTS = ["a", "d", "sink", "vsp", "VDD", "VSS"]
+MS_FINGERS = 2
+FOLLOWER_BIAS = (0.42, 4.0)
+
+# model, gate, drain and source (either way round) and body of each device of the drawn element; None stands for
+# the clamp's own net, which is not a port
+ROLES = {
+    "MS": ("nfet_01v8", "sink", ("a", "VSS"), "VSS"),
+    "MF": ("nfet_01v8", "a", ("d", "sink"), "VSS"),
+    "CA": ("nfet_01v8", "a", ("VSS", "VSS"), "VSS"),
+    "CL": ("nfet_01v8", None, ("VDD", "a"), "VSS"),
+    "CF": ("pfet_01v8", "sink", ("VSS", None), "VDD"),
+    "CB": ("pfet_01v8", "vsp", (None, "VDD"), "VDD"),
+}
+ROLE_NAMES = {"MS": "M_S", "MF": "M_F", "CA": "the capacitor on a", "CL": "the clamp", "CF": "the clamp follower",
+              "CB": "the follower bias"}
+
 
 def device(line):
     """(name, nodes, model, parameters) of a four-terminal kit transistor line, or None."""
@@ -94,50 +116,133 @@ def format_device(name, nodes, model, parameters):
     return " ".join([name] + list(nodes) + [model] + [f"{key}={value}" for key, value in parameters.items()])
 
 
-def element(candidate, text, opened=False):
-    """The element as extracted, with the candidate's M_S, capacitor and clamp; M_S's gate on gs when opened."""
+def role(nodes, model):
+    """(role, clamp net) of a transistor of the drawn element, or None, with drain and source taken either way."""
+    drain, gate, source, body = nodes
+    for name, (kind, role_gate, pair, role_body) in ROLES.items():
+        if model != f"sky130_fd_pr__{kind}" or body != role_body:
+            continue
+        for order in ((drain, source), (source, drain)):
+            nets = set()
+            for node, expected in zip((gate, *order), (role_gate, *pair)):
+                if expected is None and node not in PORTS:
+                    nets.add(node)
+                elif node != expected:
+                    break
+            else:
+                if len(nets) <= 1:
+                    return name, next(iter(nets), None)
+    return None
+
+
+def read_element(text):
+    """Devices of the extracted element by role, its clamp net and its wiring."""
     ports, body = read_subckt(text, "wta_element")
-    if ports != ["a", "d", "sink", "VSS"]:
-        raise ValueError(f"wta_element has ports {ports}, expected a d sink VSS")
-    found = [index for index, line in enumerate(body)
-             if device(line) and device(line)[1][:2] == ["a", "sink"] and device(line)[1][2] == "VSS"]
-    if len(found) != 1:
-        raise ValueError(f"wta_element holds {len(found)} devices from a to VSS with the gate on sink, expected M_S")
-    followers = [index for index, line in enumerate(body)
-                 if device(line) and device(line)[1][1:3] == ["a", "sink"]]
-    if len(followers) != 1:
-        raise ValueError(f"wta_element holds {len(followers)} devices with the gate on a and the source on sink, "
-                         "expected M_F")
-    name, nodes, model, parameters = device(body[followers[0]])
-    body[followers[0]] = format_device("XMF", nodes, model, parameters)
-    name, nodes, model, parameters = device(body[found[0]])
-    if not candidate.drawn:
-        width, length = candidate.ms
-        diffusion = 0.29
-        parameters.update(w=f"{width:g}", l=f"{length:g}", ad=f"{diffusion * width:.4g}",
-                          **{"as": f"{diffusion * width:.4g}"}, pd=f"{2 * width + 2 * diffusion:.4g}",
-                          ps=f"{2 * width + 2 * diffusion:.4g}")
-        model = f"sky130_fd_pr__{candidate.ms_model}"
-    if opened:
-        nodes = ["a", "gs", "VSS", "VSS"]
-    body[found[0]] = format_device("XMS", nodes, model, parameters)
-    if candidate.cap:
-        kind, width, length = candidate.cap
-        if kind.startswith("cap_mim"):
-            body.append(f"XCA a VSS sky130_fd_pr__{kind} w={width:g} l={length:g}")
-        else:
-            body.append(f"XCA VSS a VSS VSS sky130_fd_pr__{kind} w={width:g} l={length:g}")
+    if ports != PORTS:
+        raise ValueError(f"wta_element has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    found = {name: [] for name in ROLES}
+    nets = set()
+    wiring = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0].lower() == "c" and len(tokens) == 4:
+            wiring.append(line)
+            continue
+        parts = device(line)
+        matched = parts and role(parts[1], parts[2])
+        if not matched:
+            raise ValueError(f"wta_element holds {tokens[0]}, which is none of its devices: {line}")
+        found[matched[0]].append(parts)
+        if matched[1]:
+            nets.add(matched[1])
+    expected = {**dict.fromkeys(ROLES, 1), "MS": MS_FINGERS}
+    for name, count in expected.items():
+        if not found[name]:
+            raise ValueError(f"wta_element lacks {ROLE_NAMES[name]}")
+        if len(found[name]) != count:
+            held = ", ".join(entry[0] for entry in found[name])
+            raise ValueError(f"wta_element holds {len(found[name])} of {ROLE_NAMES[name]} ({held}), expected {count}")
+    if len(nets) != 1:
+        raise ValueError(f"the clamp, its follower and its bias of wta_element do not share one net: {sorted(nets)}")
+    net = nets.pop()
+    for line in wiring:
+        strange = [node for node in line.split()[1:3] if node not in PORTS and node != net]
+        if strange:
+            raise ValueError(f"wta_element has wiring on {strange[0]}, which is neither a port nor the clamp net")
+    return found, net, wiring
+
+
+def sizes(entry):
+    name, _, _, parameters = entry
+    try:
+        return float(parameters["w"]), float(parameters["l"])
+    except (KeyError, ValueError):
+        raise ValueError(f"wta_element's {name} has no plain w and l") from None
+
+
+def check_drawn(candidate, found):
+    """The extracted sizes against those the drawn candidate names, so that its label describes the cell."""
+    fingers = [sizes(entry) for entry in found["MS"]]
+    if len({length for _, length in fingers}) != 1:
+        raise ValueError(f"the fingers of M_S differ in length: {sorted(length for _, length in fingers)} um")
+    if candidate.ms_model != ROLES["MS"][0] or (candidate.cap and candidate.cap[0] != ROLES["CA"][0]):
+        raise ValueError(f"{candidate.name} names models that the drawn element does not hold")
+    if candidate.clamp_scope != "pixel" or not candidate.clamp_follower:
+        raise ValueError(f"{candidate.name} has no clamp follower in every element, as the drawn element has")
+    pairs = [("M_S", (sum(width for width, _ in fingers), fingers[0][1]), candidate.ms),
+             (ROLE_NAMES["CA"], sizes(found["CA"][0]), candidate.cap[1:]),
+             (ROLE_NAMES["CL"], sizes(found["CL"][0]), candidate.clamp),
+             (ROLE_NAMES["CF"], sizes(found["CF"][0]), candidate.clamp_follower),
+             (ROLE_NAMES["CB"], sizes(found["CB"][0]), FOLLOWER_BIAS)]
+    for what, extracted, named in pairs:
+        if len(named) != 2 or not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(extracted, named)):
+            raise ValueError(f"{what} of wta_element is {extracted[0]:g}/{extracted[1]:g} um, but {candidate.name} "
+                             f"names {'/'.join(f'{value:g}' for value in named) or 'none'}")
+
+
+def element(candidate, text, opened=False):
+    """The drawn element with its devices named by role, or for a candidate the drawn element's M_F and wiring with
+    the candidate's own M_S, capacitor and clamp; M_S's gate is on gs when opened."""
     if candidate.clamp_scope not in ("group", "pixel"):
         raise ValueError(f"clamp scope {candidate.clamp_scope!r} is neither group nor pixel")
-    if candidate.clamp and candidate.clamp_scope == "pixel":
-        width, length = candidate.clamp_follower
-        body += [f"XCF VSS sink vcl VDD sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
-                 "XCB vcl vclamp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4",
-                 f"XCL VDD vcl a VSS sky130_fd_pr__nfet_01v8 w={candidate.clamp[0]:g} l={candidate.clamp[1]:g}"]
-    elif candidate.clamp:
-        body.append(f"XCL VDD vclamp a VSS sky130_fd_pr__nfet_01v8 w={candidate.clamp[0]:g} l={candidate.clamp[1]:g}")
+    found, net, wiring = read_element(text)
+    gate = "gs" if opened else "sink"
+    _, nodes, model, parameters = found["MF"][0]
+    body = [format_device("XMF", nodes, model, parameters)]
+    if candidate.drawn:
+        check_drawn(candidate, found)
+        for index, (_, nodes, model, parameters) in enumerate(found["MS"]):
+            body.append(format_device(f"XMS{index}", [nodes[0], gate] + nodes[2:], model, parameters))
+        for name in ("CA", "CL", "CF", "CB"):
+            _, nodes, model, parameters = found[name][0]
+            body.append(format_device(f"X{name}", nodes, model, parameters))
+        body += wiring
+    else:
+        width, length = candidate.ms
+        diffusion = 0.29
+        parameters = {"w": f"{width:g}", "l": f"{length:g}", "ad": f"{diffusion * width:.4g}",
+                      "as": f"{diffusion * width:.4g}", "pd": f"{2 * width + 2 * diffusion:.4g}",
+                      "ps": f"{2 * width + 2 * diffusion:.4g}"}
+        body.append(format_device("XMS0", ["a", gate, "VSS", "VSS"], f"sky130_fd_pr__{candidate.ms_model}", parameters))
+        # the clamp net's wiring stays only where the candidate has that net, since a node held by capacitors alone
+        # has no operating point
+        pixel = bool(candidate.clamp) and candidate.clamp_scope == "pixel"
+        body += [line for line in wiring if pixel or net not in line.split()[1:3]]
+        if candidate.cap:
+            kind, width, length = candidate.cap
+            if kind.startswith("cap_mim"):
+                body.append(f"XCA a VSS sky130_fd_pr__{kind} w={width:g} l={length:g}")
+            else:
+                body.append(f"XCA VSS a VSS VSS sky130_fd_pr__{kind} w={width:g} l={length:g}")
+        if pixel:
+            width, length = candidate.clamp_follower
+            body += [f"XCF VSS sink {net} VDD sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
+                     f"XCB {net} vsp VDD VDD sky130_fd_pr__pfet_01v8 w={FOLLOWER_BIAS[0]:g} l={FOLLOWER_BIAS[1]:g}",
+                     f"XCL VDD {net} a VSS sky130_fd_pr__nfet_01v8 w={candidate.clamp[0]:g} l={candidate.clamp[1]:g}"]
+        elif candidate.clamp:
+            body.append(f"XCL VDD vsp a VSS sky130_fd_pr__nfet_01v8 w={candidate.clamp[0]:g} l={candidate.clamp[1]:g}")
     suffix = "_open" if opened else ""
-    ports = ["a", "d", "sink", "VSS", "VDD", "vclamp"] + (["gs"] if opened else [])
+    ports = PORTS + (["gs"] if opened else [])
     return "\n".join([f".subckt wta_element{suffix} {' '.join(ports)}"] + body + [f".ends wta_element{suffix}"])
 
 
@@ -205,11 +310,12 @@ class Bench:
 
 
 def clamp_gate(candidate, group):
-    if candidate.clamp_follower and candidate.clamp_scope == "pixel":
-        return "vsp"
-    if candidate.clamp_follower:
+    """The node on the element's vsp port: the follower bias, a group's follower or the fixed clamp voltage."""
+    if candidate.clamp and not candidate.clamp_follower:
+        return "vclamp"
+    if candidate.clamp_follower and candidate.clamp_scope == "group":
         return f"vclamp{group}"
-    return "vclamp"
+    return "vsp"
 
 
 def netlist(bench, corner, folder=EXTRACTED):
@@ -241,7 +347,8 @@ def netlist(bench, corner, folder=EXTRACTED):
         if candidate.clamp_follower and candidate.clamp_scope == "group":
             width, length = candidate.clamp_follower
             lines += [f"xcf{group} 0 sink{group} vclamp{group} vclamp{group} sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
-                      f"xcb{group} vclamp{group} vsp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4"]
+                      f"xcb{group} vclamp{group} vsp VDD VDD sky130_fd_pr__pfet_01v8 w={FOLLOWER_BIAS[0]:g} "
+                      f"l={FOLLOWER_BIAS[1]:g}"]
         if bench.mode == "maximum" and group != HUB:
             lines.append(f"xmerge{group} sink{group} sink{HUB} vr 0 merge_switch")
     winners = bench.expected_winners() if bench.loads == "output" else set()
@@ -252,7 +359,7 @@ def netlist(bench, corner, folder=EXTRACTED):
                   f"xpd{pixel} 0 pd{pixel} sky130_fd_pr__model__parasitic__diode_ps2dn "
                   f"area={PHOTODIODE_AREA_UM2:g} perim={PHOTODIODE_PERIMETER_UM:g}",
                   f"iph{pixel} pd{pixel} 0 dc {bench.inputs.get(pixel, 0):g}",
-                  f"xe{pixel} a{pixel} d{pixel} sink{group} 0 VDD {clamp_gate(candidate, group)}"
+                  f"xe{pixel} a{pixel} d{pixel} sink{group} {clamp_gate(candidate, group)} VDD 0"
                   + (" gs wta_element_open" if opened else " wta_element")]
         if bench.loads == "output":
             # the operating point starts from the expected outputs; a nodeset on the Schmitt triggers' nodes as
@@ -348,20 +455,36 @@ DEVICE_FIGURES = {"ms": ("gm", "gds", "id", "cdg", "cgg", "cdd"), "mf": ("gm", "
                   "ca": ("cgg",)}
 
 
-def device_path(bench, role):
-    candidate = bench.candidate
-    model = {"ms": candidate.ms_model if not candidate.drawn else "nfet_01v8", "mf": "nfet_01v8",
-             "ca": candidate.cap[0] if candidate.cap else ""}[role]
-    return f"@m.xe{WINNER}.x{role}.msky130_fd_pr__{model}"
+def device_instances(candidate):
+    """(role, instance, model) of every device whose operating point the table keeps, M_S once for each finger."""
+    fingers = MS_FINGERS if candidate.drawn else 1
+    found = [("ms", f"xms{index}", candidate.ms_model) for index in range(fingers)] + [("mf", "xmf", "nfet_01v8")]
+    if candidate.cap and not candidate.cap[0].startswith("cap_mim"):
+        found.append(("ca", "xca", candidate.cap[0]))
+    return found
+
+
+def device_path(instance, model):
+    return f"@m.xe{WINNER}.{instance}.msky130_fd_pr__{model}"
 
 
 def device_names(bench):
-    roles = ["ms", "mf"] + (["ca"] if bench.candidate.cap and not bench.candidate.cap[0].startswith("cap_mim") else [])
-    return [f"{role}_{name}" for role in roles for name in DEVICE_FIGURES[role]]
+    return [f"{instance}_{name}" for role, instance, _ in device_instances(bench.candidate)
+            for name in DEVICE_FIGURES[role]]
 
 
 def device_lines(bench):
-    return [echo(name, f"{device_path(bench, name.split('_')[0])}[{name.split('_')[1]}]") for name in device_names(bench)]
+    return [echo(f"{instance}_{name}", f"{device_path(instance, model)}[{name}]")
+            for role, instance, model in device_instances(bench.candidate) for name in DEVICE_FIGURES[role]]
+
+
+def device_figures(values, candidate):
+    """Figures of each role from those of its instances, summed over the fingers of M_S."""
+    found = {}
+    for role, instance, _ in device_instances(candidate):
+        for name in DEVICE_FIGURES[role]:
+            found[f"{role}_{name}"] = found.get(f"{role}_{name}", 0.0) + values[f"{instance}_{name}"]
+    return found
 
 
 def loop_deck(bench, corner, folder=EXTRACTED):
@@ -398,7 +521,7 @@ def kick_deck(bench, corner, current, folder=EXTRACTED):
 def loop_point(bench, corner, folder):
     output = run_stepped(folder, "loop.sp", loop_deck(bench, corner))
     values = operating_point(output, bench, corner["vdd"])
-    values.update(figures(output, device_names(bench)))
+    values.update(device_figures(figures(output, device_names(bench)), bench.candidate))
     rows = read_columns(Path(folder) / "loop.txt", 3)
     frequencies = [row[0] for row in rows]
     gains = [complex(row[1], row[2]) for row in rows]
@@ -522,7 +645,8 @@ def verdict(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain and kick test of the WTA element on its group net")
-    parser.add_argument("--candidate", default=DRAWN.name, help="drawn, chosen or a name in the sizing study")
+    parser.add_argument("--candidate", default=DRAWN.name,
+                        help="drawn (the extracted cell), chosen or a name in the sizing study")
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--modes", nargs="*", default=list(MODES))
     parser.add_argument("--currents", nargs="*", type=float)

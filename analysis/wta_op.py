@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 from analysis.kit import ROOT, corners, figures, header, run_deck
+from analysis.mirror import read_subckt
+from analysis.wta_loop import PORTS, STARVE_A
 
 DECK = """{header}
 .include {netlist}
@@ -17,8 +19,12 @@ iref2 g2 0 dc {loser}
 xr2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
 xs2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
 
-x1 a1 d1 sink 0 wta_element
-x2 a2 d2 sink 0 wta_element
+* clamp follower bias, as in the loop benches
+istarve vsp 0 dc {starve}
+xstarve vsp vsp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
+
+x1 a1 d1 sink vsp vdd 0 wta_element
+x2 a2 d2 sink vsp vdd 0 wta_element
 xo1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xo2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 isink sink 0 dc {sink}
@@ -51,9 +57,17 @@ def problems(values):
     return found
 
 
+def check_ports(netlist):
+    """The deck connects wta_element by position, so a netlist with other ports is refused."""
+    ports, _ = read_subckt(Path(netlist).read_text(), "wta_element")
+    if ports != PORTS:
+        raise ValueError(f"{netlist}: wta_element has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+
+
 def simulate(corner, netlist, winner, loser, sink, folder):
+    check_ports(netlist)
     deck = DECK.format(header="\n".join(header(corner, "wta_element operating points")), vdd=corner["vdd"],
-                       netlist=Path(netlist).resolve(), winner=winner, loser=loser, sink=sink)
+                       netlist=Path(netlist).resolve(), winner=winner, loser=loser, sink=sink, starve=STARVE_A)
     output = run_deck(folder, f"{corner['name']}_{winner}_{sink}.sp", deck)
     return figures(output, NAMES)
 
@@ -67,6 +81,10 @@ def main(argv=None):
     netlist = Path(args.netlist)
     if not netlist.is_file():
         sys.exit(f"wta_op: {netlist} is missing (make extracted writes it)")
+    try:
+        check_ports(netlist)
+    except ValueError as error:
+        sys.exit(f"wta_op: {error}")
     table = corners()
     names = args.corners or list(table)
     folder = ROOT / "build" / "wta_op"

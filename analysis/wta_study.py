@@ -16,8 +16,11 @@ SIZING_CSV = ROOT / "analysis" / "wta_sizing.csv"
 BANNER = "# written by analysis/wta_study.py"
 
 CLAMP = dict(clamp=(0.42, 4.0), clamp_follower=(2.0, 1.0))
+# the element as first drawn (M_S 12/8, nothing on a), now a schematic on the drawn cell's wiring like the others;
+# it keeps the name of its row in the sizing table
+FIRST = Candidate("drawn", ms=(12.0, 8.0))
 CANDIDATES = (
-    wta_loop.DRAWN,
+    FIRST,
     Candidate("c200", cap=("nfet_01v8", 5.2, 5.2)),
     Candidate("s48c120", ms=(48.0, 2.0), cap=("nfet_01v8", 4.0, 4.0)),
     Candidate("s48c120k", ms=(48.0, 2.0), cap=("nfet_01v8", 4.0, 4.0), **CLAMP),

@@ -202,35 +202,54 @@ def test_empty_pelgrom_raises(tmp_path):
         hand.read_pelgrom(path)
 
 
+FIRST = "XMS0 a sink VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10"
+SECOND = "XMS1 a sink VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=10"
+
+
 def test_schematic_fixture():
-    assert hand.read_ms_size(SCHEMATIC) == (10.0, 10.0, 1)
+    size = hand.read_ms_size(SCHEMATIC)
+    assert size == (10.0, 10.0, 2)
+    assert size.area == 100.0
 
 
 @pytest.mark.parametrize("old, new, size", [
-    ("w=10 l=10", "w=10 l=10 m=2", (10.0, 10.0, 2)),
-    ("w=10 l=10", "W=5 L=20 nf=2", (5.0, 20.0, 1)),
-    ("w=10 l=10", "l=10\n+ w=3.5 mult=1 m=1", (3.5, 10.0, 1)),
-    ("XMS", "xms", (10.0, 10.0, 1)),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5 l=10 m=2"), (15.0, 10.0, 3)),
+    (SECOND, SECOND.replace("w=5 l=10", "W=7 L=10 nf=2"), (12.0, 10.0, 2)),
+    (SECOND, SECOND.replace("w=5 l=10", "l=10\n+ w=3.5 mult=1 m=1"), (8.5, 10.0, 2)),
+    (SECOND, SECOND.replace("XMS1 a sink VSS", "XMS1 VSS sink a"), (10.0, 10.0, 2)),
+    (SECOND, SECOND.replace("XMS1 a sink VSS VSS", "xms1 A SINK vss vss"), (10.0, 10.0, 2)),
+    (SECOND + "\n", "", (5.0, 10.0, 1)),
+    (SECOND, SECOND + "\nXMS2 VSS sink a VSS sky130_fd_pr__nfet_01v8 w=2 l=10", (12.0, 10.0, 3)),
 ])
 def test_schematic_variants(tmp_path, old, new, size):
     path = write_variant(SCHEMATIC, tmp_path / "wta_element.spice", old, new)
     assert hand.read_ms_size(path) == size
 
 
+@pytest.mark.parametrize("old, new", [
+    (SECOND, SECOND.replace("XMS1 a sink", "XMS1 a a")),
+    (SECOND, SECOND.replace("XMS1 a sink VSS", "XMS1 d sink VSS")),
+    (SECOND, SECOND.replace("XMS1 a sink VSS", "XMS1 a sink sink")),
+])
+def test_devices_off_a_sink_and_vss_are_not_fingers(tmp_path, old, new):
+    path = write_variant(SCHEMATIC, tmp_path / "wta_element.spice", old, new)
+    assert hand.read_ms_size(path) == (5.0, 10.0, 1)
+
+
 @pytest.mark.parametrize("old, new, message", [
-    ("XMS a sink VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10\n", "", "no instance XMS"),
-    ("XMS a", "* XMS a", "no instance XMS"),
+    (FIRST + "\n" + SECOND + "\n", "", "no M_S"),
+    (FIRST + "\n" + SECOND, "* " + FIRST + "\n* " + SECOND, "no M_S"),
     (".subckt wta_element", ".subckt wta_other", "no .subckt wta_element"),
-    ("w=10 l=10", "l=10", "no w="),
-    ("w=10 l=10", "w=10", "no l="),
-    ("w=10 l=10", "w=10e-6 l=10e-6", "metres"),
-    ("w=10 l=10", "w=10u l=10u", "not a plain number"),
-    ("w=10 l=10", "w={wm} l=10", "not a plain number"),
-    ("w=10 l=10", "w=10 l=10 m=0", "positive"),
-    ("w=10 l=10", "w=10 l=10 m=1.5", "whole number"),
-    ("w=10 l=10", "w=10 l=10 mult=2 m=1", "disagree"),
-    ("w=10 l=10", "w=10 l=10 w=12", "twice"),
-    ("sky130_fd_pr__nfet_01v8 w=10", "sky130_fd_pr__pfet_01v8 w=10", "expected a nfet_01v8"),
+    (SECOND, SECOND.replace("w=5 l=10", "l=10"), "XMS1 has no w="),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5"), "XMS1 has no l="),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5e-6 l=10e-6"), "metres"),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5u l=10u"), "not a plain number"),
+    (SECOND, SECOND.replace("w=5 l=10", "w={wm} l=10"), "not a plain number"),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5 l=10 m=0"), "positive"),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5 l=10 m=1.5"), "whole number"),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5 l=10 mult=2 m=1"), "disagree"),
+    (SECOND, SECOND.replace("w=5 l=10", "w=5 l=10 w=12"), "twice"),
+    (SECOND, SECOND.replace("nfet_01v8", "pfet_01v8"), "XMS1 is sky130_fd_pr__pfet_01v8, expected a nfet_01v8"),
 ])
 def test_bad_schematic_raises(tmp_path, old, new, message):
     path = write_variant(SCHEMATIC, tmp_path / "wta_element.spice", old, new)
@@ -238,12 +257,19 @@ def test_bad_schematic_raises(tmp_path, old, new, message):
         hand.read_ms_size(path)
 
 
-def test_instance_outside_subckt_raises(tmp_path):
-    line = "XMS a sink VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10\n"
-    text = SCHEMATIC.read_text().replace(line, "")
+@pytest.mark.parametrize("line", [FIRST, SECOND])
+@pytest.mark.parametrize("length", ["l=10.01", "l=9.99"])
+def test_fingers_of_unequal_length_raise(tmp_path, line, length):
+    path = write_variant(SCHEMATIC, tmp_path / "wta_element.spice", line, line.replace("l=10", length))
+    with pytest.raises(ValueError, match="differ in length"):
+        hand.read_ms_size(path)
+
+
+def test_finger_outside_subckt_raises(tmp_path):
+    text = SCHEMATIC.read_text().replace(FIRST + "\n", "").replace(SECOND + "\n", "")
     path = tmp_path / "wta_element.spice"
-    path.write_text(text + line)
-    with pytest.raises(ValueError, match="no instance XMS"):
+    path.write_text(text + FIRST + "\n" + SECOND + "\n")
+    with pytest.raises(ValueError, match="no M_S"):
         hand.read_ms_size(path)
 
 

@@ -611,8 +611,7 @@ def test_study_takes_the_worst_of_each_figure(monkeypatch, tmp_path):
 
     pelgrom = hand.read_pelgrom()
     avt_n, gm_id_n = hand.ms_coefficients(pelgrom)
-    width, length, multiplier = hand.read_ms_size()
-    sigma_ms = hand.sigma_ms(avt_n, gm_id_n, width * length * multiplier)
+    sigma_ms = hand.sigma_ms(avt_n, gm_id_n, hand.read_ms_size().area)
     margin = hand.matching_margin(gm_id_n)
     assert context == pytest.approx({"sigma_ms_pct": 100 * sigma_ms, "margin_pct": 100 * margin})
 

@@ -39,7 +39,8 @@ def test_sizing_table_marks_the_chosen_candidate():
     chosen = [row for row in rows if row["chosen"] == "yes"]
     assert [row["candidate"] for row in chosen] == [wta_study.CHOSEN]
     assert chosen[0]["fails"] == ""
-    assert {row["candidate"] for row in rows} == {candidate.name for candidate in wta_study.CANDIDATES}
+    assert {row["candidate"]: row["description"] for row in rows} == \
+        {candidate.name: candidate.label() for candidate in wta_study.CANDIDATES}
 
 
 def test_chosen_loop_table_is_the_chosen_candidate():

@@ -1,6 +1,7 @@
 import csv
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -12,18 +13,32 @@ from analysis import wta_loop  # noqa: E402
 from analysis.kit import SimulationError, corners  # noqa: E402
 from analysis.wta_loop import DRAWN, KICK_AT_S, KICK_WIDTH_S, WINNER, Bench, Candidate  # noqa: E402
 
-EXTRACTED = ROOT / "build" / "extracted"
+EXTRACTED_FOLDER = ROOT / "build" / "extracted"
 
 ELEMENT = """* wta_element, extracted by Magic
-.subckt wta_element a d sink VSS
-X0 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.58 as=3.48 ps=24.58 w=12 l=8
-X1 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+.subckt wta_element a d sink vsp VDD VSS
+X0 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2
+X1 VDD vcl a VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8
+X2 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X3 VSS a VSS VSS sky130_fd_pr__nfet_01v8 ad=1.015 pd=7.58 as=1.015 ps=7.58 w=3.5 l=3.5
+X4 vcl vsp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=4
+X5 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2
+X6 VSS sink vcl VDD sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
 Cw0 VSS a 1.37408e-15
-Cw4 a sink 1.38199e-15
+Cw1 a sink 1.38199e-15
+Cw2 VSS vcl 4.1e-16
+Cw3 vcl sink 9.3e-17
+Cw4 VDD vsp 3.2e-16
 .ends wta_element
 """
-MS_LINE = "X0 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.58 as=3.48 ps=24.58 w=12 l=8"
-MF_LINE = "X1 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+MS_LINE = "X0 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2"
+MS_SWAPPED = "X0 VSS sink a VSS sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.58 as=1.74 ps=12.29 w=12 l=2"
+MF_LINE = "X2 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+MF_SWAPPED = "X2 sink a d VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+ROLE_LINES = {line.split()[0]: line for line in ELEMENT.splitlines() if line.startswith("X")}
+# the extraction's devices by role
+BY_ROLE = {"XMS0": "X0", "XMS1": "X5", "XMF": "X2", "XCA": "X3", "XCL": "X1", "XCF": "X6", "XCB": "X4"}
+WIRING = [line for line in ELEMENT.splitlines() if line.startswith("Cw")]
 
 PFET = "sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=10"
 MIRROR = f"""* input_mirror, extracted by Magic
@@ -90,7 +105,7 @@ def instances(lines, prefix):
 
 def test_device_reads_a_transistor_line():
     name, nodes, model, parameters = wta_loop.device(MF_LINE)
-    assert (name, nodes, model) == ("X1", ["d", "a", "sink", "VSS"], "sky130_fd_pr__nfet_01v8")
+    assert (name, nodes, model) == ("X2", ["d", "a", "sink", "VSS"], "sky130_fd_pr__nfet_01v8")
     assert parameters["w"] == "2" and parameters["l"] == "0.5" and parameters["as"] == "0.58"
 
 
@@ -111,54 +126,163 @@ def test_format_device_writes_back_what_device_read():
 
 # element
 
-def test_drawn_element_keeps_m_s_and_renames_both_devices():
+def renamed(body):
+    """Each device line of an element's body under the extraction's name, for comparison with ELEMENT."""
+    return [" ".join([BY_ROLE.get(line.split()[0], line.split()[0])] + line.split()[1:]) for line in body]
+
+
+def test_drawn_element_names_every_device_by_role():
     text = wta_loop.element(DRAWN, ELEMENT)
     found = devices(text, "wta_element")
-    assert set(found) == {"XMS", "XMF"}
-    assert found["XMS"] == (["a", "sink", "VSS", "VSS"], "sky130_fd_pr__nfet_01v8",
-                            {"ad": "3.48", "pd": "24.58", "as": "3.48", "ps": "24.58", "w": "12", "l": "8"})
-    assert found["XMF"][0] == ["d", "a", "sink", "VSS"]
-    assert found["XMF"][2]["w"] == "2" and found["XMF"][2]["l"] == "0.5"
-    assert text.splitlines()[0] == ".subckt wta_element a d sink VSS VDD vclamp"
+    assert set(found) == set(BY_ROLE)
+    for name, extracted in BY_ROLE.items():
+        assert found[name] == tuple(wta_loop.device(ROLE_LINES[extracted])[1:]), name
+    assert text.splitlines()[0] == ".subckt wta_element a d sink vsp VDD VSS"
     assert text.splitlines()[-1] == ".ends wta_element"
-    assert "Cw0 VSS a 1.37408e-15" in text and "Cw4 a sink 1.38199e-15" in text
 
 
-def test_drawn_element_adds_nothing():
+def test_drawn_element_keeps_every_device_and_capacitor_as_extracted():
     body = body_lines(wta_loop.element(DRAWN, ELEMENT), "wta_element")
-    assert len(body) == 4
-    assert not [line for line in body if line.split()[0] in ("XCA", "XCL", "XCF", "XCB")]
+    assert sorted(renamed(body)) == sorted(body_lines(ELEMENT, "wta_element"))
+
+
+@pytest.mark.parametrize("old, new", [(MS_LINE, MS_SWAPPED), (MF_LINE, MF_SWAPPED)])
+def test_drain_and_source_either_way_round_are_accepted(old, new):
+    text = ELEMENT.replace(old, new)
+    body = body_lines(wta_loop.element(DRAWN, text), "wta_element")
+    assert sorted(renamed(body)) == sorted(body_lines(text, "wta_element"))
+
+
+def test_swapped_m_s_and_m_f_together_are_accepted():
+    text = ELEMENT.replace(MS_LINE, MS_SWAPPED).replace(MF_LINE, MF_SWAPPED)
+    found = devices(wta_loop.element(DRAWN, text), "wta_element")
+    assert found["XMS0"][0] == ["VSS", "sink", "a", "VSS"]
+    assert found["XMS0"][2]["ad"] == "3.48"
+    assert found["XMF"][0] == ["sink", "a", "d", "VSS"]
+
+
+@pytest.mark.parametrize("names, role", [
+    (["X2"], "M_F"), (["X0", "X5"], "M_S"), (["X3"], "capacitor on a"), (["X1"], "the clamp"),
+    (["X6"], "clamp follower"), (["X4"], "follower bias"),
+])
+def test_element_that_lacks_a_role_is_refused(names, role):
+    text = ELEMENT
+    for name in names:
+        text = text.replace(ROLE_LINES[name] + "\n", "")
+    with pytest.raises(ValueError, match=f"lacks .*{role}"):
+        wta_loop.element(DRAWN, text)
+
+
+def test_element_with_one_finger_of_m_s_is_refused():
+    with pytest.raises(ValueError, match=r"1 of M_S \(X5\), expected 2"):
+        wta_loop.element(DRAWN, ELEMENT.replace(MS_LINE + "\n", ""))
+
+
+@pytest.mark.parametrize("extra, message", [
+    (MF_LINE.replace("X2", "X7"), r"2 of M_F \(X2, X7\)"),
+    (MS_SWAPPED.replace("X0", "X7"), r"3 of M_S \(X0, X7, X5\)"),
+    (ROLE_LINES["X3"].replace("X3", "X7"), r"2 of the capacitor on a \(X7, X3\)"),
+    ("X7 d VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1", "X7"),
+    ("X7 a VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5", "X7"),
+    ("R0 a VSS 1e3", "R0"),
+])
+def test_element_with_an_extra_device_is_refused(extra, message):
+    with pytest.raises(ValueError, match=message):
+        wta_loop.element(DRAWN, ELEMENT.replace(MF_LINE, MF_LINE + "\n" + extra))
+
+
+@pytest.mark.parametrize("old, new", [
+    (ROLE_LINES["X6"], ROLE_LINES["X6"].replace(" VDD sky130", " VSS sky130")),
+    (ROLE_LINES["X1"], ROLE_LINES["X1"].replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")),
+    (ROLE_LINES["X1"], ROLE_LINES["X1"].replace("VDD vcl a", "VDD sink a")),
+    (MF_LINE, MF_LINE.replace("X2 d a sink", "X2 d a VSS")),
+])
+def test_device_off_its_terminals_or_model_is_refused(old, new):
+    with pytest.raises(ValueError, match=new.split()[0]):
+        wta_loop.element(DRAWN, ELEMENT.replace(old, new))
+
+
+def test_clamp_devices_on_two_nets_are_refused():
+    text = ELEMENT.replace(ROLE_LINES["X4"], ROLE_LINES["X4"].replace("X4 vcl", "X4 vcl2"))
+    with pytest.raises(ValueError, match="share one net"):
+        wta_loop.element(DRAWN, text)
+
+
+def test_wiring_on_an_unknown_net_is_refused():
+    with pytest.raises(ValueError, match="net_7"):
+        wta_loop.element(DRAWN, ELEMENT.replace("Cw4 VDD vsp", "Cw4 VDD net_7"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("w=3.5 l=3.5", "w=3.6 l=3.5", "capacitor on a of wta_element is 3.6/3.5"),
+    ("w=0.42 l=8", "w=0.42 l=6", "clamp of wta_element is 0.42/6"),
+    ("w=4 l=0.5", "w=3 l=0.5", "clamp follower of wta_element is 3/0.5"),
+    ("w=0.42 l=4", "w=0.42 l=5", "follower bias of wta_element is 0.42/5"),
+    (MS_LINE, MS_LINE.replace("w=12", "w=10"), "M_S of wta_element is 22/2"),
+])
+def test_drawn_sizes_other_than_the_drawn_candidate_names_are_refused(old, new, message):
+    with pytest.raises(ValueError, match=message):
+        wta_loop.element(DRAWN, ELEMENT.replace(old, new))
+
+
+@pytest.mark.parametrize("length", ["l=2.5", "l=1.5"])
+@pytest.mark.parametrize("name", ["X0", "X5"])
+def test_drawn_fingers_of_unequal_length_are_refused(name, length):
+    text = ELEMENT.replace(ROLE_LINES[name], ROLE_LINES[name].replace("l=2", length))
+    with pytest.raises(ValueError, match="differ in length"):
+        wta_loop.element(DRAWN, text)
+
+
+@pytest.mark.parametrize("changes", [{"ms": (24.0, 4.0)}, {"cap": ()}, {"clamp_scope": "group"},
+                                     {"clamp_follower": ()}, {"ms_model": "nfet_01v8_lvt"}])
+def test_drawn_candidate_must_name_the_drawn_cell(changes):
+    with pytest.raises(ValueError):
+        wta_loop.element(replace(DRAWN, **changes), ELEMENT)
 
 
 def test_candidate_gets_its_m_s_size_and_diffusion():
     found = devices(wta_loop.element(Candidate("wide", ms=(24.0, 2.0)), ELEMENT), "wta_element")
-    nodes, model, parameters = found["XMS"]
+    nodes, model, parameters = found["XMS0"]
     assert nodes == ["a", "sink", "VSS", "VSS"] and model == "sky130_fd_pr__nfet_01v8"
     assert (parameters["w"], parameters["l"]) == ("24", "2")
-    # 0.29 um of diffusion on each side, as the extraction draws it
+    # 0.29 um of diffusion on each side
     assert float(parameters["ad"]) == pytest.approx(0.29 * 24) and float(parameters["as"]) == pytest.approx(0.29 * 24)
     assert float(parameters["pd"]) == pytest.approx(2 * 24 + 2 * 0.29)
     assert float(parameters["ps"]) == pytest.approx(2 * 24 + 2 * 0.29)
     assert found["XMF"] == devices(wta_loop.element(DRAWN, ELEMENT), "wta_element")["XMF"]
 
 
-def test_candidate_at_the_drawn_size_matches_the_extraction():
-    drawn = devices(wta_loop.element(DRAWN, ELEMENT), "wta_element")["XMS"]
-    rebuilt = devices(wta_loop.element(Candidate("same"), ELEMENT), "wta_element")["XMS"]
-    assert rebuilt[:2] == drawn[:2]
-    assert {key: float(value) for key, value in rebuilt[2].items()} == \
-        {key: float(value) for key, value in drawn[2].items()}
+def test_candidate_diffusion_is_that_of_an_outer_finger_side():
+    rebuilt = devices(wta_loop.element(Candidate("same", ms=(12.0, 2.0)), ELEMENT), "wta_element")["XMS0"]
+    drawn = wta_loop.device(MS_LINE)
+    assert rebuilt[:2] == (drawn[1], drawn[2])
+    assert (float(rebuilt[2]["as"]), float(rebuilt[2]["ps"])) == (float(drawn[3]["as"]), float(drawn[3]["ps"]))
+
+
+def test_candidate_drops_the_drawn_devices_and_keeps_the_wiring():
+    body = body_lines(wta_loop.element(Candidate("plain"), ELEMENT), "wta_element")
+    assert [line.split()[0] for line in body if line.startswith("X")] == ["XMF", "XMS0"]
+    # the clamp net is the drawn cell's own, so its wiring leaves with it
+    assert [line for line in body if line.startswith("C")] == [line for line in WIRING if "vcl" not in line.split()]
+
+
+def test_candidate_starts_from_a_swapped_extraction():
+    text = ELEMENT.replace(MS_LINE, MS_SWAPPED).replace(MF_LINE, MF_SWAPPED)
+    found = devices(wta_loop.element(Candidate("wide", ms=(24.0, 2.0)), text), "wta_element")
+    assert set(found) == {"XMS0", "XMF"}
+    assert found["XMS0"][0] == ["a", "sink", "VSS", "VSS"]
+    assert found["XMF"][0] == ["sink", "a", "d", "VSS"]
 
 
 def test_candidate_model_of_m_s():
     found = devices(wta_loop.element(Candidate("lvt", ms_model="nfet_01v8_lvt"), ELEMENT), "wta_element")
-    assert found["XMS"][1] == "sky130_fd_pr__nfet_01v8_lvt"
+    assert found["XMS0"][1] == "sky130_fd_pr__nfet_01v8_lvt"
     assert found["XMF"][1] == "sky130_fd_pr__nfet_01v8"
 
 
 def test_gate_capacitor_on_a():
-    body = body_lines(wta_loop.element(Candidate("cap", cap=("nfet_01v8", 3.5, 3.5)), ELEMENT), "wta_element")
-    expected = "XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=3.5"
+    body = body_lines(wta_loop.element(Candidate("cap", cap=("nfet_01v8", 3.3, 3.3)), ELEMENT), "wta_element")
+    expected = "XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=3.3 l=3.3"
     assert [line for line in body if line.startswith("XCA")] == [expected]
 
 
@@ -167,27 +291,37 @@ def test_mim_capacitor_on_a():
     assert [line for line in body if line.startswith("XCA")] == ["XCA a VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10"]
 
 
-def test_fixed_clamp_follows_vclamp():
+def test_fixed_clamp_takes_its_gate_from_vsp():
     body = body_lines(wta_loop.element(Candidate("clamp", clamp=(0.42, 4.0)), ELEMENT), "wta_element")
     added = [line for line in body if line.split()[0] in ("XCL", "XCF", "XCB")]
-    assert added == ["XCL VDD vclamp a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4"]
+    assert added == ["XCL VDD vsp a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4"]
 
 
 def test_group_clamp_has_one_line_in_the_element():
     candidate = Candidate("group", clamp=(0.42, 4.0), clamp_follower=(2.0, 1.0))
     body = body_lines(wta_loop.element(candidate, ELEMENT), "wta_element")
     added = [line for line in body if line.split()[0] in ("XCL", "XCF", "XCB")]
-    assert added == ["XCL VDD vclamp a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4"]
+    assert added == ["XCL VDD vsp a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4"]
+    assert not [line for line in body if "vcl" in line.split()]
 
 
-def test_pixel_clamp_puts_its_follower_in_the_element():
-    candidate = Candidate("pixel", clamp=(0.42, 8.0), clamp_follower=(4.0, 0.5), clamp_scope="pixel")
-    found = devices(wta_loop.element(candidate, ELEMENT), "wta_element")
+def test_pixel_clamp_puts_its_follower_on_the_drawn_clamp_net():
+    candidate = Candidate("pixel", clamp=(0.42, 8.0), clamp_follower=(3.0, 0.5), clamp_scope="pixel")
+    text = wta_loop.element(candidate, ELEMENT)
+    found = devices(text, "wta_element")
     assert found["XCF"][:2] == (["VSS", "sink", "vcl", "VDD"], "sky130_fd_pr__pfet_01v8")
-    assert (found["XCF"][2]["w"], found["XCF"][2]["l"]) == ("4", "0.5")
-    assert found["XCB"][:2] == (["vcl", "vclamp", "VDD", "VDD"], "sky130_fd_pr__pfet_01v8")
+    assert (found["XCF"][2]["w"], found["XCF"][2]["l"]) == ("3", "0.5")
+    assert found["XCB"][:2] == (["vcl", "vsp", "VDD", "VDD"], "sky130_fd_pr__pfet_01v8")
     assert found["XCL"][:2] == (["VDD", "vcl", "a", "VSS"], "sky130_fd_pr__nfet_01v8")
     assert (found["XCL"][2]["w"], found["XCL"][2]["l"]) == ("0.42", "8")
+    assert [line for line in body_lines(text, "wta_element") if line.startswith("C")] == WIRING
+
+
+def test_pixel_clamp_follows_the_extraction_name_of_the_clamp_net():
+    candidate = Candidate("pixel", clamp=(0.42, 8.0), clamp_follower=(4.0, 0.5), clamp_scope="pixel")
+    text = ELEMENT.replace(" vcl ", " net_3 ")
+    found = devices(wta_loop.element(candidate, text), "wta_element")
+    assert found["XCF"][0][2] == found["XCB"][0][0] == found["XCL"][0][1] == "net_3"
 
 
 def test_unknown_clamp_scope_is_refused():
@@ -196,28 +330,27 @@ def test_unknown_clamp_scope_is_refused():
         wta_loop.element(candidate, ELEMENT)
 
 
-def test_opened_element_drives_m_s_from_gs():
-    text = wta_loop.element(DRAWN, ELEMENT, opened=True)
+def test_opened_element_drives_both_fingers_from_gs():
+    text = wta_loop.element(DRAWN, ELEMENT.replace(MS_LINE, MS_SWAPPED), opened=True)
     found = devices(text, "wta_element_open")
-    assert found["XMS"][0] == ["a", "gs", "VSS", "VSS"]
+    assert found["XMS0"][0] == ["VSS", "gs", "a", "VSS"]
+    assert found["XMS1"][0] == ["a", "gs", "VSS", "VSS"]
     assert found["XMF"][0] == ["d", "a", "sink", "VSS"]
-    assert text.splitlines()[0] == ".subckt wta_element_open a d sink VSS VDD vclamp gs"
+    assert found["XCF"][0] == ["VSS", "sink", "vcl", "VDD"]
+    assert text.splitlines()[0] == ".subckt wta_element_open a d sink vsp VDD VSS gs"
     assert text.splitlines()[-1] == ".ends wta_element_open"
 
 
 def test_opened_candidate_keeps_its_size():
     found = devices(wta_loop.element(Candidate("wide", ms=(24.0, 2.0)), ELEMENT, opened=True), "wta_element_open")
-    assert found["XMS"][0] == ["a", "gs", "VSS", "VSS"]
-    assert (found["XMS"][2]["w"], found["XMS"][2]["l"]) == ("24", "2")
+    assert found["XMS0"][0] == ["a", "gs", "VSS", "VSS"]
+    assert (found["XMS0"][2]["w"], found["XMS0"][2]["l"]) == ("24", "2")
 
 
 @pytest.mark.parametrize("text", [
-    ELEMENT.replace(MS_LINE + "\n", ""),
-    ELEMENT.replace(MS_LINE, MS_LINE + "\n" + MS_LINE.replace("X0", "X2")),
-    ELEMENT.replace(MF_LINE + "\n", ""),
-    ELEMENT.replace(MF_LINE, MF_LINE + "\n" + MF_LINE.replace("X1", "X3")),
-    ELEMENT.replace("wta_element a d sink VSS", "wta_element a d VSS sink"),
-    ELEMENT.replace("wta_element a d sink VSS", "wta_element a d sink"),
+    ELEMENT.replace("wta_element a d sink vsp VDD VSS", "wta_element a d sink vsp VSS VDD"),
+    ELEMENT.replace("wta_element a d sink vsp VDD VSS", "wta_element a d sink VDD VSS"),
+    ELEMENT.replace("wta_element a d sink vsp VDD VSS", "wta_element a d sink VSS"),
     ELEMENT.replace(".subckt wta_element", ".subckt wta_elements"),
     ELEMENT.replace(".ends wta_element", ""),
     ELEMENT + ELEMENT,
@@ -226,6 +359,12 @@ def test_opened_candidate_keeps_its_size():
 def test_garbled_element_is_refused(text):
     with pytest.raises(ValueError):
         wta_loop.element(DRAWN, text)
+
+
+def test_extracted_cell_is_read():
+    path = EXTRACTED_FOLDER / "wta_element.spice"
+    assert path.is_file(), f"{path} is missing (make extracted writes it)"
+    assert set(devices(wta_loop.element(DRAWN, path.read_text()), "wta_element")) == set(BY_ROLE)
 
 
 # input mirror
@@ -307,6 +446,7 @@ def test_kick_window_grows_below_one_nanoampere():
 def test_centroid_netlist_holds_one_group(tmp_path):
     lines = wta_loop.netlist(Bench(DRAWN, "centroid", wta_loop.inputs(1e-9)), corners()["tt"], leaves(tmp_path))
     assert [line.split()[0] for line in instances(lines, "xe")] == ["xe0", "xe5", "xe10", "xe15"]
+    assert "xe10 a10 d10 sink0 vsp VDD 0 wta_element" in lines
     assert [line.split()[1] for line in instances(lines, "xsink")] == ["sink0"]
     assert not instances(lines, "xmerge")
     assert "vr vr 0 0" in lines
@@ -327,8 +467,27 @@ def test_maximum_netlist_merges_every_group_at_the_hub(tmp_path):
 def test_opened_netlist_opens_only_the_winner(tmp_path):
     lines = wta_loop.netlist(Bench(DRAWN, "centroid", {}, opened=True), corners()["tt"], leaves(tmp_path))
     opened = [line for line in instances(lines, "xe") if line.endswith("wta_element_open")]
-    assert len(opened) == 1 and opened[0].split()[0] == f"xe{WINNER}"
+    assert opened == [f"xe{WINNER} a{WINNER} d{WINNER} sink0 vsp VDD 0 gs wta_element_open"]
     assert "vi gs sink0 dc 0 ac 0" in lines and "ii 0 gs dc 0 ac 0" in lines
+
+
+@pytest.mark.parametrize("candidate, gate", [
+    (DRAWN, "vsp"),
+    (Candidate("plain"), "vsp"),
+    (Candidate("fixed", clamp=(0.42, 4.0)), "vclamp"),
+    (Candidate("group", clamp=(0.42, 4.0), clamp_follower=(2.0, 1.0)), "vclamp3"),
+    (Candidate("pixel", clamp=(0.42, 8.0), clamp_follower=(4.0, 0.5), clamp_scope="pixel"), "vsp"),
+])
+def test_clamp_gate_goes_on_the_vsp_port(tmp_path, candidate, gate):
+    lines = wta_loop.netlist(Bench(candidate, "maximum", wta_loop.inputs(1e-9)), corners()["tt"], leaves(tmp_path))
+    assert "xe8 a8 d8 sink3 {} VDD 0 wta_element".format(gate) in lines
+
+
+def test_group_clamp_follower_sits_on_the_group_net(tmp_path):
+    candidate = Candidate("group", clamp=(0.42, 4.0), clamp_follower=(2.0, 1.0))
+    lines = wta_loop.netlist(Bench(candidate, "centroid", wta_loop.inputs(1e-9)), corners()["tt"], leaves(tmp_path))
+    assert "xcf0 0 sink0 vclamp0 vclamp0 sky130_fd_pr__pfet_01v8 w=2 l=1" in lines
+    assert "xcb0 vclamp0 vsp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4" in lines
 
 
 def test_output_loads_bring_in_the_output_load(tmp_path):
@@ -379,7 +538,7 @@ def printed(mode="centroid", loads="diode", **changes):
     """A `print all` of a bench at 1.8 V with the winner high; None drops a name."""
     bench = Bench(DRAWN, mode, {}, loads=loads)
     values = {"vdd": 1.8, "vbn": 0.6, "gs": 0.29, "vdd#branch": -3.8e-6, "vi#branch": 1.2e-15,
-              "m.xe10.xms.msky130_fd_pr__nfet_01v8#body": 1.7e-13}
+              "m.xe10.xms0.msky130_fd_pr__nfet_01v8#body": 1.7e-13, "xe10.vcl": 0.83}
     for group in bench.groups():
         values[f"sink{group}"] = 0.29
     for pixel in bench.pixels():
@@ -775,7 +934,8 @@ def test_csv_row_of_a_row_without_its_operating_point_raises():
 # candidates
 
 def test_labels():
-    assert DRAWN.label() == "M_S 12/8"
+    assert DRAWN.label() == ("M_S 24/2 in 2 fingers, nfet_01v8 3.5/3.5 on a, clamp 0.42/8 from a 4/0.5 pfet follower "
+                             "of the group net in every element")
     assert Candidate("x", clamp=(0.42, 4.0), clamp_v=1.1, gain=2).label() == \
         "M_S 12/8, clamp 0.42/4 at 1.1 V, mirror gain 2"
 
@@ -787,9 +947,47 @@ def test_candidate_is_found_by_name():
 
 
 def test_device_figures_follow_the_capacitor():
-    assert "ca_cgg" in wta_loop.device_names(Bench(Candidate("c", cap=("nfet_01v8", 4.0, 4.0)), "centroid", {}))
-    assert "ca_cgg" not in wta_loop.device_names(Bench(Candidate("m", cap=("cap_mim_m3_1", 9.0, 9.0)), "centroid", {}))
-    assert wta_loop.device_path(Bench(DRAWN, "centroid", {}), "ms") == "@m.xe10.xms.msky130_fd_pr__nfet_01v8"
+    assert "xca_cgg" in wta_loop.device_names(Bench(Candidate("c", cap=("nfet_01v8", 4.0, 4.0)), "centroid", {}))
+    assert "xca_cgg" not in wta_loop.device_names(Bench(Candidate("m", cap=("cap_mim_m3_1", 9.0, 9.0)), "centroid", {}))
+    assert wta_loop.device_path("xms0", "nfet_01v8") == "@m.xe10.xms0.msky130_fd_pr__nfet_01v8"
+
+
+def test_drawn_element_reads_both_fingers_and_the_capacitor():
+    names = wta_loop.device_names(Bench(DRAWN, "centroid", {}))
+    assert [name for name in names if name.endswith("_gm")] == ["xms0_gm", "xms1_gm", "xmf_gm"]
+    assert "xca_cgg" in names
+    lines = wta_loop.device_lines(Bench(DRAWN, "centroid", {}))
+    assert 'echo "xms1_cdg = $&@m.xe10.xms1.msky130_fd_pr__nfet_01v8[cdg]"' in lines
+    assert not [name for name in wta_loop.device_names(Bench(Candidate("one"), "centroid", {})) if "xms1" in name]
+
+
+def instance_values(candidate, first, second):
+    values = {}
+    for role, instance, _ in wta_loop.device_instances(candidate):
+        for index, name in enumerate(wta_loop.DEVICE_FIGURES[role]):
+            values[f"{instance}_{name}"] = (second if instance == "xms1" else first) * (index + 1)
+    return values
+
+
+@pytest.mark.parametrize("first, second", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_device_figures_sum_the_fingers_of_m_s(first, second):
+    found = wta_loop.device_figures(instance_values(DRAWN, first, second), DRAWN)
+    assert set(found) == {f"{role}_{name}" for role in ("ms", "mf", "ca") for name in wta_loop.DEVICE_FIGURES[role]}
+    assert found["ms_gm"] == pytest.approx(4e-9)
+    assert found["ms_cdd"] == pytest.approx(6 * 4e-9)
+    assert found["mf_gm"] == first and found["ca_cgg"] == first
+
+
+def test_device_figures_of_a_candidate_are_its_single_m_s():
+    found = wta_loop.device_figures(instance_values(Candidate("one"), 2e-9, 5e-9), Candidate("one"))
+    assert found["ms_gm"] == 2e-9 and "ca_cgg" not in found
+
+
+def test_device_figures_need_every_finger():
+    values = instance_values(DRAWN, 1e-9, 3e-9)
+    del values["xms1_cgg"]
+    with pytest.raises(KeyError):
+        wta_loop.device_figures(values, DRAWN)
 
 
 # drawn element at tt
@@ -797,23 +995,25 @@ def test_device_figures_follow_the_capacitor():
 @pytest.fixture(scope="module")
 def drawn_loop(tmp_path_factory):
     for name in ("wta_element", "input_mirror", "group_sink", "merge_switch"):
-        path = EXTRACTED / f"{name}.spice"
+        path = EXTRACTED_FOLDER / f"{name}.spice"
         assert path.is_file(), f"{path} is missing (make extracted writes it)"
     bench = Bench(DRAWN, "centroid", wta_loop.inputs(1e-9))
     return wta_loop.loop_point(bench, corners()["tt"], tmp_path_factory.mktemp("wta_loop"))
 
 
-def test_drawn_element_is_unstable_at_1_na(drawn_loop):
+def test_drawn_element_holds_at_1_na(drawn_loop):
     assert drawn_loop["unity_hz"] is not None
-    assert drawn_loop["phase_margin_deg"] < 0
+    assert drawn_loop["phase_margin_deg"] >= wta_loop.PHASE_MARGIN_MIN_DEG
     assert drawn_loop["dc_gain"] > 1
-    assert wta_loop.verdict([dict(corner="tt", mode="centroid", current=1e-9, **drawn_loop)])
+    assert wta_loop.verdict([dict(corner="tt", mode="centroid", current=1e-9, **drawn_loop)]) == []
 
 
 def test_winner_m_s_carries_the_mirrored_input(drawn_loop):
-    # M_S sinks all that the unit mirror delivers into a, because M_F's gate draws no current
+    # the two fingers of M_S sink all that the unit mirror delivers into a, because M_F's gate draws no current and
+    # the winner's clamp is off
     assert drawn_loop["ms_id"] == pytest.approx(1e-9, rel=0.03)
-    assert drawn_loop["winner_a_v"] > drawn_loop["sink_v"] > drawn_loop["loser_a_v"]
+    # the clamp holds the losers' a above the group net and below the winner's
+    assert drawn_loop["winner_a_v"] > drawn_loop["loser_a_v"] > drawn_loop["sink_v"]
 
 
 def test_opening_the_loop_keeps_the_operating_point(drawn_loop, tmp_path):

@@ -1,6 +1,7 @@
 import csv
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -227,9 +228,13 @@ def test_row_without_a_figure_raises():
 
 # gate area
 
-def test_gate_area_of_the_drawn_element():
+def test_gate_area_of_the_first_drawn_element():
     # M_S 12/8 and M_F 2/0.5
-    assert wta_study.gate_area(wta_loop.DRAWN) == pytest.approx(97.0)
+    assert wta_study.gate_area(wta_study.FIRST) == pytest.approx(97.0)
+
+
+def test_gate_area_of_the_drawn_element_is_that_of_the_choice():
+    assert wta_study.gate_area(wta_loop.DRAWN) == pytest.approx(wta_study.gate_area(candidate(wta_study.CHOSEN)))
 
 
 def test_gate_area_with_a_group_clamp_by_hand():
@@ -272,7 +277,7 @@ def test_matching_takes_the_larger_pair_sigma():
     _, hand_pair, mc_pair = hand.read_mirror()
     avt, _ = hand.ms_coefficients(hand.read_pelgrom())
     sigma_ms = hand.sigma_ms(avt, 25.0, 96.0)
-    found = wta_study.matching(wta_loop.DRAWN, 25.0)["sigma_pixel"]
+    found = wta_study.matching(wta_study.FIRST, 25.0)["sigma_pixel"]
     assert found == pytest.approx(math.hypot(max(hand_pair, mc_pair), sigma_ms))
 
 
@@ -360,7 +365,17 @@ def test_candidates_have_one_name_each_and_hold_the_chosen():
     names = [candidate.name for candidate in wta_study.CANDIDATES]
     assert len(set(names)) == len(names)
     assert names.count(wta_study.CHOSEN) == 1
-    assert wta_study.CANDIDATES[0] is wta_loop.DRAWN
+    assert wta_study.CANDIDATES[0] is wta_study.FIRST
+
+
+def test_every_candidate_is_rebuilt_on_the_drawn_wiring():
+    assert not [candidate.name for candidate in wta_study.CANDIDATES if candidate.drawn]
+    assert wta_study.FIRST.ms == (12.0, 8.0) and not wta_study.FIRST.cap and not wta_study.FIRST.clamp
+
+
+def test_chosen_candidate_is_what_was_drawn():
+    chosen = candidate(wta_study.CHOSEN)
+    assert replace(chosen, name=wta_loop.DRAWN.name, drawn=True) == wta_loop.DRAWN
 
 
 def test_settle_bench_moves_the_step_from_pixel_10_to_15():
