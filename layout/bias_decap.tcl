@@ -1,5 +1,5 @@
 namespace eval bias_decap {
-    variable sizes {height 76.79}
+    variable sizes {height 82.29}
     variable shared {VSS vbn}
 
     # kit limits of one cap_mim_m3_1 (its layout generator's lmin, lmax and wmax)

@@ -20,6 +20,9 @@ namespace eval tile {
     variable strap_width 0.8
     variable strap_pitch 1.6
 
+    # column offset of the vsp riser, clear of the shield's stacks at 3 um and 12 um
+    variable vsp_x 7.0
+
     variable pins
     variable height
 }
@@ -103,11 +106,19 @@ proc tile::slot {config i} {
 proc tile::column {leaf_prefix x} {
     variable stack
     variable height
+    variable vsp_x
     set y 0.0
     foreach leaf $stack {
         place $leaf ${leaf_prefix}_$leaf $x $y
         set y [expr {$y + $height($leaf)}]
     }
+
+    # vsp up from the output load's rail to the element's clamp bias, in metal3 between the shield's stacks
+    set from [lindex [centre [at output_load vsp $x 0]] 1]
+    set to [lindex [centre [at wta_element vsp $x $height(output_load)]] 1]
+    via2 [expr {$x + $vsp_x}] $from
+    via2 [expr {$x + $vsp_x}] $to
+    draw::rect m3 [expr {$x + $vsp_x - 0.3}] [expr {$from - 0.24}] [expr {$x + $vsp_x + 0.3}] [expr {$to + 0.24}]
 }
 
 proc tile::via1 {x y {height 0.26}} {
@@ -311,7 +322,11 @@ proc tile::draw {config} {
         foreach {rail_net rect} [concat $carried $own] {
             if {$rail_net ne $net} continue
             set y [lindex [centre $rect] 1]
-            via2 $x $y
+
+            # rails of one net that overlap on the strap share a via
+            if {[lsearch -exact -real [lmap other $ys {expr {abs($other - $y) < 0.5}}] 1] < 0} {
+                via2 $x $y
+            }
             lappend ys $y
         }
         draw::rect m3 [expr {$x - $strap_width / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.24}] \

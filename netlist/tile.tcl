@@ -94,7 +94,7 @@ proc netlist::tile {dict} {
         set group [expr {$i % $k}]
         append text "Xpixel${i}_diode pd$i VSS photodiode\n"
         append text "Xpixel${i}_mirror pd$i a$i vcasc vbn VDD VSS input_mirror\n"
-        append text "Xpixel${i}_wta a$i d$i sink$group VSS wta_element\n"
+        append text "Xpixel${i}_wta a$i d$i sink$group vsp VDD VSS wta_element\n"
         append text "Xpixel${i}_load d$i out$i bit$i vsp VDD VSS VDDD VSSD output_load\n"
     }
 
@@ -102,7 +102,7 @@ proc netlist::tile {dict} {
     foreach j {0 1} {
         append text "Xdummy${j}_diode VDD VSS photodiode\n"
         append text "Xdummy${j}_mirror VDD VSS vcasc vbn VDD VSS input_mirror\n"
-        append text "Xdummy${j}_wta VSS dummy${j}_d VSS VSS wta_element\n"
+        append text "Xdummy${j}_wta VSS dummy${j}_d VSS vsp VDD VSS wta_element\n"
         append text "Xdummy${j}_load dummy${j}_d dummy${j}_out dummy${j}_bit vsp VDD VSS VDDD VSSD output_load\n"
     }
 

@@ -47,26 +47,40 @@ test wta-fits-pitch {every shape of the default element lies within the pitch} -
 } -result 1
 
 test wta-gate-sizes {the gates are drawn at the table's sizes} -body {
-    drawn {ms_w 12 ms_l 8 mf_w 2 mf_l 0.5}
-    set gates {}
-    foreach shape $::shapes {
-        lassign $shape layer a b c d
-        if {$layer eq "poly" && $d - $b > 1.0} {
-            lappend gates [format %.2f/%.2f [expr {$d - $b - 2 * $rules::gate_extension}] [expr {$c - $a}]]
-        }
-    }
-    lsort $gates
-} -result {12.00/8.00 2.00/0.50}
+    drawn {}
 
-test wta-pitch-limit-inside {the longest M_S that fits is drawn} -body {
-    drawn {ms_w 12 ms_l 8.65 mf_w 2 mf_l 0.5}
+    # a gate is the poly of a device, as draw::mos paints it with the gate extension at both ends
+    set widths {}
+    foreach {name kind w l} {ms nfet 12 2 mf nfet 2 0.5 cap nfet 3.5 3.5 clamp nfet 0.42 8 follower pfet 4 0.5 bias pfet 0.42 4} {
+        set found 0
+        foreach shape $::shapes {
+            lassign $shape layer a b c d
+            if {$layer eq "poly" && abs($d - $b - $w - 2 * $rules::gate_extension) < 1e-6 && abs($c - $a - $l) < 1e-6} {
+                incr found
+            }
+        }
+        lappend widths $name $found
+    }
+    set widths
+} -result {ms 2 mf 1 cap 1 clamp 1 follower 1 bias 1}
+
+test wta-longest-finger-inside {the longest M_S finger that leaves room for the capacitor is drawn} -body {
+    drawn {ms_l 2.3}
     lassign [extent] - - x2 -
     expr {$x2 <= $rules::pitch}
 } -result 1
 
-test wta-pitch-limit-outside {an M_S 0.05 um longer is refused} -body {
-    drawn {ms_w 12 ms_l 8.7 mf_w 2 mf_l 0.5}
-} -returnCodes error -match glob -result {*do not fit the pitch*}
+test wta-longest-finger-outside {an M_S finger 0.05 um longer is refused} -body {
+    drawn {ms_l 2.35}
+} -returnCodes error -match glob -result {*the capacitor*does not fit the pitch*}
+
+test wta-clamp-outside {a clamp too long for the pitch is refused} -body {
+    drawn {clamp_l 8.5}
+} -returnCodes error -match glob -result {*the clamp*does not fit the pitch*}
+
+test wta-follower-outside {a follower that reaches the input mirror's n-well is refused} -body {
+    drawn {follower_w 5}
+} -returnCodes error -match glob -result {*does not fit under the input mirror*}
 
 test mos-narrowest {a finger just wide enough for its contact column is drawn} -body {
     set ::shapes {}

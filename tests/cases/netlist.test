@@ -163,7 +163,7 @@ test dummy-mirrors {the dummy mirrors take VDD and drive VSS} -body {
 
 test dummy-elements {the dummy elements have a and sink on VSS} -body {
     lsort [lsearch -all -inline -glob [nodes [lindex [tile $default] 1] wta_element] {VSS *}]
-} -result {{VSS dummy0_d VSS VSS} {VSS dummy1_d VSS VSS}}
+} -result {{VSS dummy0_d VSS vsp VDD VSS} {VSS dummy1_d VSS vsp VDD VSS}}
 
 test dummy-loads {the dummy loads hang on the dummy elements} -body {
     lsort [lsearch -all -inline -glob [nodes [lindex [tile $default] 1] output_load] dummy*]

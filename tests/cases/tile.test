@@ -178,7 +178,7 @@ test column-height-kept {both ends of the current span keep the decap at the col
         lappend found $top
     }
     set found
-} -result {15358 15358}
+} -result {16458 16458}
 
 file delete -force $scratch
 cleanupTests
