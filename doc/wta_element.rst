@@ -20,32 +20,51 @@ Ports
    "``a``", "metal1", "top", "input node, from the input mirror"
    "``d``", "metal1", "bottom", "drain of M_F, to the output mirror diode in ``output_load``"
    "``sink``", "metal1", "--", "group net, a vertical strip that the tiler taps onto track ``sink(i mod k)``"
-   "``VSS``", "metal2", "--", "ground rail across the full width, joined by abutment"
+   "``vsp``", "metal2", "--", "bias of the clamp follower, a 4 µm stub that the tiler joins to the ``vsp`` rail of ``output_load`` in metal3"
+   "``VDD``", "metal2", "top", "supply rail across the full width, joined to the input mirror's ``VDD`` rail by abutment"
+   "``VSS``", "metal2", "bottom", "ground rail across the full width, joined by abutment"
 
 Devices
 -------
 
 The sizes are held in one table in ``layout/wta_element.tcl``. The schematic
 ``cells/wta_element.spice`` repeats them, and LVS holds the two together.
+They are the choice of the sizing study below.
 
 .. csv-table::
    :header-rows: 1
 
    "Device", "Kind", "W/L (µm)", "Terminals", "Sized by"
-   "M_S", "nfet_01v8", "12/8", "d=a g=sink s=VSS", "group net at most 0.5 V at ss, -40 °C, and matching area"
+   "M_S", "nfet_01v8", "2 x 12/2", "d=a g=sink s=VSS", "group net at most 0.5 V at ss, -40 °C, matching area, and its transcapacitance against the capacitor on ``a``"
    "M_F", "nfet_01v8", "2/0.5", "d=d g=a s=sink", "headroom in maximum mode and little gate charge on ``a``"
+   "C_A", "nfet_01v8", "3.5/3.5", "g=a d=s=b=VSS", "phase margin of the element's loop"
+   "M_CL", "nfet_01v8", "0.42/8", "d=VDD g=vcl s=a", "holds a loser's ``a`` a few hundred millivolts below the winner's"
+   "M_CF", "pfet_01v8", "4/0.5", "d=VSS g=sink s=vcl b=VDD", "clamp level that follows the group net"
+   "M_CB", "pfet_01v8", "0.42/4", "d=vcl g=vsp s=VDD", "about 0.1 µA of follower bias from ``vsp``"
 
-M_S is drawn as one finger with its 12 µm width along the column and its
-8 µm length across it. M_F stands beside it. A substrate tap under the
-ground rail ties the body of both devices to ``VSS``. The cell is 17 µm by
-15 µm. Signoff reports 255 µm² of drawn area and 9.9 fF of wiring capacitance
-(run ``signoff run signoff/line_detector.toml``, 2026-12-19).
+M_S is drawn as two fingers with their 12 µm width along the column, on one
+diffusion with the drain (``a``) between them and the sources on ``VSS``
+at both ends. Their gates meet the ``sink`` strip in metal1 under the
+fingers. C_A stands beside M_S at the bottom, with its gate joined to M_F's
+by one strip of local interconnect under ``a``'s metal1 spine. M_CF sits in
+an n-well above M_S, and its gate is the poly of M_S's left finger carried up
+into the well, so the follower needs no wiring of its own to the group net.
+M_CB stands beside it in the same well, under its n-well tap. M_CL runs
+across the cell above M_F, from the ``a`` spine to a metal1 strap up to the
+``VDD`` rail, and its gate takes ``vcl`` over local interconnect from the
+well. The well ends 1.4 µm below the top edge, so that it keeps 1.27 µm from
+the input mirror's well above it. A substrate tap under the ground rail ties
+the body of every nfet to ``VSS``. The cell is 17 µm by 20.5 µm.
+Signoff reports 348.5 µm² of drawn area (run ``signoff run
+signoff/line_detector.toml --only drc,lvs``, 2026-12-20), and the extracted
+cell carries 25.9 fF of wiring capacitance in 19 capacitors, 3.3 fF of it
+between ``a`` and ``VSS``.
 
 ``make layout`` also writes ``wta_element_strip``, three elements abutted at
-the pitch, each with its own ``a``, ``d`` and ``sink`` pins and one ``VSS``
-label. Signoff runs DRC and LVS on the strip as well as on the lone cell, so
-spacing across the cell edges and the joining of the ground rail by abutment
-are checked.
+the pitch, each with its own ``a``, ``d``, ``sink`` and ``vsp`` pins and one
+``VDD`` and one ``VSS`` label. Signoff runs DRC and LVS on the strip as well
+as on the lone cell, so spacing across the cell edges and the joining of the
+rails by abutment are checked.
 
 Operating points
 ----------------

@@ -414,8 +414,13 @@ proc tile::draw {config} {
     lassign $ibias ibias_x1 - - ibias_y2
     set window_x [expr {$ibias_x1 - 0.5}]
     set window_y [expr {$ibias_y2 + 0.5}]
-    set band_y1 [expr {[lindex [at input_mirror vbn 0 $mirror_base] 1] - 0.5}]
-    set band_y2 [expr {[lindex [at bias_reference vcasc $pitch $base] 3] + 0.5}]
+    set band_ys {}
+    foreach rect [list [at input_mirror vbn 0 $mirror_base] [at input_mirror vcasc 0 $mirror_base] \
+            [at bias_reference vcasc $pitch $base]] {
+        lappend band_ys [lindex $rect 1] [lindex $rect 3]
+    }
+    set band_y1 [expr {[tcl::mathfunc::min {*}$band_ys] - 0.5}]
+    set band_y2 [expr {[tcl::mathfunc::max {*}$band_ys] + 0.5}]
     set blockages [list \
         [list $left $base $right $column_top] \
         [list 0 0 $pitch $column_top] \

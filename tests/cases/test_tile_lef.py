@@ -526,3 +526,30 @@ def test_pin_under_obstruction(tmp_path):
     assert faults([("met1", "2.000 0.000 3.000 3.000"), ("met2", "1.000 1.000 1.995 2.000")]) == []
     assert len(faults([("met1", "1.995 0.000 3.000 3.000")])) == 1
     assert len(faults([("met2", "1.000 1.000 2.000 2.000")])) == 1
+
+
+def carried_rail_faults(macro, name, build=ROOT / "build"):
+    """The band of the mirror row's vbn and vcasc rails, gap included, lies under metal2 obstructions where the
+    tiler carries the rails over the periphery column left of the array."""
+    folder = build / "tile" / name
+    cell = read_mag(folder / f"{name}.mag")
+    uses = [use for use in cell.uses if use["name"] == "dummy0_input_mirror"]
+    if len(uses) != 1:
+        return [f"{name} holds {len(uses)} dummy0_input_mirror cells, expected 1"]
+    mirror = read_mag(folder / "input_mirror.mag")
+    rails = []
+    for net in ("vbn", "vcasc"):
+        rects = [rect for layer, rect, text in mirror.ports if text == net and layer == "metal2"]
+        if len(rects) != 1:
+            return [f"input_mirror has {len(rects)} metal2 {net} pins, expected 1"]
+        rails.append(placed(uses[0]["transform"], rects[0]))
+    x1 = min(rail[0] for rail in rails)
+    x2 = max(rail[2] for rail in rails)
+    region = (x1 - (x2 - x1), min(rail[1] for rail in rails), x1, max(rail[3] for rail in rails))
+    gap = uncovered(region, macro.obstructions.get("met2", []))
+    return [] if gap is None else [f"met2: the band of the carried vbn and vcasc rails is open over {um(gap)}"]
+
+
+def test_carried_rails_blocked(built):
+    macro, tile = built
+    assert carried_rail_faults(macro, tile.name) == []
