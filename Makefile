@@ -62,7 +62,7 @@ mismatch: $(PYTHON)
 wta_op: $(PYTHON) extracted
 	$(PYTHON) -m analysis.wta_op
 
-# the drawn element; it exits non-zero while the drawn element's loop is below 45 degrees or a kick is lost
+# the drawn element's loop table; it exits non-zero when a point is below 45 degrees or a kick is lost
 wta_loop: $(PYTHON) extracted
 	mkdir -p analysis/wta_loops
 	$(PYTHON) -m analysis.wta_loop --csv analysis/wta_loops/wta_loop_drawn.csv

@@ -329,12 +329,13 @@ def read_mirror(path=MIRROR_SIZING):
 
 # WTA loop
 
-WTA_LOOP_CSV = ROOT / "analysis" / "wta_loops" / "wta_loop_chosen.csv"
+WTA_LOOP_CSV = ROOT / "analysis" / "wta_loops" / "wta_loop_drawn.csv"
 WTA_LOOP_POINT = ("tt", "centroid", 36e-9)
-# extracted wiring on a (wta_element and input_mirror) and on one element's stretch of the group net, and the
-# tile's heaviest group net, from the extractions and the tile of 2026-12-20
-A_WIRING_F = 3.4e-15
-SINK_WIRING_PER_ELEMENT_F = 7.3e-15
+# extracted wiring on a (wta_element, and input_mirror's to its rails) and on one element's stretch of the group
+# net, from the extractions of the drawn element of 2026-12-20; the tile's heaviest group net is from the tile run
+# of 2026-12-20 before that element was drawn
+A_WIRING_F = 7.1e-15
+SINK_WIRING_PER_ELEMENT_F = 9.0e-15
 TRACK_F = 350e-15
 ELEMENTS_PER_GROUP = PIXELS // GROUPS
 WTA_LOOP_TOLERANCE_DEG = 8.0

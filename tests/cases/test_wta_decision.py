@@ -62,14 +62,26 @@ def test_chosen_candidate_holds_every_kick_in_its_table():
     assert all(row["kick_held"] == "yes" for row in rows)
 
 
-# the drawn element, which the next issue replaces with the choice
+# the drawn element
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the drawn 12/8 M_S with no capacitor on a is unstable "
-                                       "(DR10); the study's choice is drawn in the next step")
+def test_drawn_loop_table_is_the_drawn_element():
+    first = (LOOPS / "wta_loop_drawn.csv").read_text().splitlines()[0]
+    assert first == f"{wta_loop.BANNER} for {wta_loop.DRAWN.name}: {wta_loop.DRAWN.label()}"
+    assert hand.WTA_LOOP_CSV == LOOPS / "wta_loop_drawn.csv"
+
+
 def test_drawn_element_holds_at_its_deciding_point(tmp_path):
     point = deciding_point(LOOPS / "wta_loop_drawn.csv")
+    assert point[3] >= wta_loop.PHASE_MARGIN_MIN_DEG
     result = rerun(wta_loop.DRAWN, point, tmp_path)
     assert result["phase_margin_deg"] >= wta_loop.PHASE_MARGIN_MIN_DEG
+    assert result["phase_margin_deg"] == pytest.approx(point[3], abs=0.5)
+
+
+def test_drawn_element_holds_every_kick_in_its_table():
+    rows = [row for row in table(LOOPS / "wta_loop_drawn.csv") if row["kick_held"]]
+    assert len(rows) == 25
+    assert all(row["kick_held"] == "yes" for row in rows)
 
 
 # hand model of the loop against the simulated point
@@ -95,7 +107,7 @@ def test_hand_model_refuses_a_positive_transcapacitance():
 
 
 def test_hand_model_needs_its_point(tmp_path):
-    text = (LOOPS / "wta_loop_chosen.csv").read_text().splitlines()
+    text = hand.WTA_LOOP_CSV.read_text().splitlines()
     header, rows = text[:2], text[2:]
     kept = [line for line in rows if not line.startswith("tt,centroid,3.6e-08")]
     assert len(kept) == len(rows) - 1

@@ -17,27 +17,41 @@ EXTRACTED_FOLDER = ROOT / "build" / "extracted"
 
 ELEMENT = """* wta_element, extracted by Magic
 .subckt wta_element a d sink vsp VDD VSS
-X0 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2
-X1 VDD vcl a VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8
-X2 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
-X3 VSS a VSS VSS sky130_fd_pr__nfet_01v8 ad=1.015 pd=7.58 as=1.015 ps=7.58 w=3.5 l=3.5
-X4 vcl vsp VDD VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=4
-X5 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2
-X6 VSS sink vcl VDD sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
-Cw0 VSS a 1.37408e-15
-Cw1 a sink 1.38199e-15
-Cw2 VSS vcl 4.1e-16
-Cw3 vcl sink 9.3e-17
-Cw4 VDD vsp 3.2e-16
+X0 VDD vsp vcl VDD sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=4
+X1 vcl sink VSS VDD sky130_fd_pr__pfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.5
+X2 VDD vcl a VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8
+X3 VSS sink a VSS sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.58 as=1.74 ps=12.29 w=12 l=2
+X4 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2
+X5 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5
+X6 VSS a VSS VSS sky130_fd_pr__nfet_01v8 ad=1.015 pd=7.58 as=8.99 ps=64.32 w=3.5 l=3.5
+Cw0 VDD VSS 5.8008e-15
+Cw1 VDD a 4.4124e-16
+Cw2 VDD sink 2.1661e-16
+Cw3 VDD vcl 5.9895e-16
+Cw4 VDD vsp 5.9228e-16
+Cw5 VSS a 3.31747e-15
+Cw6 VSS d 1.17779e-15
+Cw7 VSS sink 5.04149e-15
+Cw8 VSS vcl 2.79569e-15
+Cw9 VSS vsp 1.51129e-15
+Cw10 a d 5.144e-17
+Cw11 a sink 2.22974e-15
+Cw12 a vcl 1.6933e-16
+Cw13 a vsp 3.1494e-16
+Cw14 d sink 5.2592e-16
+Cw15 d vcl 2.58e-17
+Cw16 sink vcl 2.2061e-16
+Cw17 sink vsp 8.064e-16
+Cw18 vcl vsp 3.703e-17
 .ends wta_element
 """
-MS_LINE = "X0 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2"
-MS_SWAPPED = "X0 VSS sink a VSS sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.58 as=1.74 ps=12.29 w=12 l=2"
-MF_LINE = "X2 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
-MF_SWAPPED = "X2 sink a d VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+MS_LINE = "X4 a sink VSS VSS sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.29 as=3.48 ps=24.58 w=12 l=2"
+MS_SWAPPED = "X4 VSS sink a VSS sky130_fd_pr__nfet_01v8 ad=3.48 pd=24.58 as=1.74 ps=12.29 w=12 l=2"
+MF_LINE = "X5 d a sink VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
+MF_SWAPPED = "X5 sink a d VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5"
 ROLE_LINES = {line.split()[0]: line for line in ELEMENT.splitlines() if line.startswith("X")}
-# the extraction's devices by role
-BY_ROLE = {"XMS0": "X0", "XMS1": "X5", "XMF": "X2", "XCA": "X3", "XCL": "X1", "XCF": "X6", "XCB": "X4"}
+# the extraction's devices by role, with M_S's first finger, the clamp follower and its bias the other way round
+BY_ROLE = {"XMS0": "X3", "XMS1": "X4", "XMF": "X5", "XCA": "X6", "XCL": "X2", "XCF": "X1", "XCB": "X0"}
 WIRING = [line for line in ELEMENT.splitlines() if line.startswith("Cw")]
 
 PFET = "sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=10"
@@ -105,7 +119,7 @@ def instances(lines, prefix):
 
 def test_device_reads_a_transistor_line():
     name, nodes, model, parameters = wta_loop.device(MF_LINE)
-    assert (name, nodes, model) == ("X2", ["d", "a", "sink", "VSS"], "sky130_fd_pr__nfet_01v8")
+    assert (name, nodes, model) == ("X5", ["d", "a", "sink", "VSS"], "sky130_fd_pr__nfet_01v8")
     assert parameters["w"] == "2" and parameters["l"] == "0.5" and parameters["as"] == "0.58"
 
 
@@ -156,14 +170,14 @@ def test_drain_and_source_either_way_round_are_accepted(old, new):
 def test_swapped_m_s_and_m_f_together_are_accepted():
     text = ELEMENT.replace(MS_LINE, MS_SWAPPED).replace(MF_LINE, MF_SWAPPED)
     found = devices(wta_loop.element(DRAWN, text), "wta_element")
-    assert found["XMS0"][0] == ["VSS", "sink", "a", "VSS"]
-    assert found["XMS0"][2]["ad"] == "3.48"
+    assert found["XMS0"][0] == found["XMS1"][0] == ["VSS", "sink", "a", "VSS"]
+    assert found["XMS1"][2]["ad"] == "3.48"
     assert found["XMF"][0] == ["sink", "a", "d", "VSS"]
 
 
 @pytest.mark.parametrize("names, role", [
-    (["X2"], "M_F"), (["X0", "X5"], "M_S"), (["X3"], "capacitor on a"), (["X1"], "the clamp"),
-    (["X6"], "clamp follower"), (["X4"], "follower bias"),
+    (["X5"], "M_F"), (["X3", "X4"], "M_S"), (["X6"], "capacitor on a"), (["X2"], "the clamp"),
+    (["X1"], "clamp follower"), (["X0"], "follower bias"),
 ])
 def test_element_that_lacks_a_role_is_refused(names, role):
     text = ELEMENT
@@ -174,14 +188,14 @@ def test_element_that_lacks_a_role_is_refused(names, role):
 
 
 def test_element_with_one_finger_of_m_s_is_refused():
-    with pytest.raises(ValueError, match=r"1 of M_S \(X5\), expected 2"):
+    with pytest.raises(ValueError, match=r"1 of M_S \(X3\), expected 2"):
         wta_loop.element(DRAWN, ELEMENT.replace(MS_LINE + "\n", ""))
 
 
 @pytest.mark.parametrize("extra, message", [
-    (MF_LINE.replace("X2", "X7"), r"2 of M_F \(X2, X7\)"),
-    (MS_SWAPPED.replace("X0", "X7"), r"3 of M_S \(X0, X7, X5\)"),
-    (ROLE_LINES["X3"].replace("X3", "X7"), r"2 of the capacitor on a \(X7, X3\)"),
+    (MF_LINE.replace("X5", "X7"), r"2 of M_F \(X5, X7\)"),
+    (MS_SWAPPED.replace("X4", "X7"), r"3 of M_S \(X3, X4, X7\)"),
+    (ROLE_LINES["X6"].replace("X6", "X7"), r"2 of the capacitor on a \(X7, X6\)"),
     ("X7 d VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1", "X7"),
     ("X7 a VDD sky130_fd_pr__cap_mim_m3_1 w=5 l=5", "X7"),
     ("R0 a VSS 1e3", "R0"),
@@ -192,10 +206,10 @@ def test_element_with_an_extra_device_is_refused(extra, message):
 
 
 @pytest.mark.parametrize("old, new", [
-    (ROLE_LINES["X6"], ROLE_LINES["X6"].replace(" VDD sky130", " VSS sky130")),
-    (ROLE_LINES["X1"], ROLE_LINES["X1"].replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")),
-    (ROLE_LINES["X1"], ROLE_LINES["X1"].replace("VDD vcl a", "VDD sink a")),
-    (MF_LINE, MF_LINE.replace("X2 d a sink", "X2 d a VSS")),
+    (ROLE_LINES["X1"], ROLE_LINES["X1"].replace(" VDD sky130", " VSS sky130")),
+    (ROLE_LINES["X2"], ROLE_LINES["X2"].replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt")),
+    (ROLE_LINES["X2"], ROLE_LINES["X2"].replace("VDD vcl a", "VDD sink a")),
+    (MF_LINE, MF_LINE.replace("X5 d a sink", "X5 d a VSS")),
 ])
 def test_device_off_its_terminals_or_model_is_refused(old, new):
     with pytest.raises(ValueError, match=new.split()[0]):
@@ -203,7 +217,7 @@ def test_device_off_its_terminals_or_model_is_refused(old, new):
 
 
 def test_clamp_devices_on_two_nets_are_refused():
-    text = ELEMENT.replace(ROLE_LINES["X4"], ROLE_LINES["X4"].replace("X4 vcl", "X4 vcl2"))
+    text = ELEMENT.replace(ROLE_LINES["X0"], ROLE_LINES["X0"].replace("vsp vcl", "vsp vcl2"))
     with pytest.raises(ValueError, match="share one net"):
         wta_loop.element(DRAWN, text)
 
@@ -226,7 +240,7 @@ def test_drawn_sizes_other_than_the_drawn_candidate_names_are_refused(old, new, 
 
 
 @pytest.mark.parametrize("length", ["l=2.5", "l=1.5"])
-@pytest.mark.parametrize("name", ["X0", "X5"])
+@pytest.mark.parametrize("name", ["X3", "X4"])
 def test_drawn_fingers_of_unequal_length_are_refused(name, length):
     text = ELEMENT.replace(ROLE_LINES[name], ROLE_LINES[name].replace("l=2", length))
     with pytest.raises(ValueError, match="differ in length"):
@@ -331,12 +345,12 @@ def test_unknown_clamp_scope_is_refused():
 
 
 def test_opened_element_drives_both_fingers_from_gs():
-    text = wta_loop.element(DRAWN, ELEMENT.replace(MS_LINE, MS_SWAPPED), opened=True)
+    text = wta_loop.element(DRAWN, ELEMENT, opened=True)
     found = devices(text, "wta_element_open")
     assert found["XMS0"][0] == ["VSS", "gs", "a", "VSS"]
     assert found["XMS1"][0] == ["a", "gs", "VSS", "VSS"]
     assert found["XMF"][0] == ["d", "a", "sink", "VSS"]
-    assert found["XCF"][0] == ["VSS", "sink", "vcl", "VDD"]
+    assert found["XCF"][0] == ["vcl", "sink", "VSS", "VDD"]
     assert text.splitlines()[0] == ".subckt wta_element_open a d sink vsp VDD VSS gs"
     assert text.splitlines()[-1] == ".ends wta_element_open"
 
