@@ -102,9 +102,9 @@ rail continues the pixel columns' ``VSS`` rail at the bottom of that row.
 
    "Row", "Leaf", "y (µm)"
    "output", "``output_load``", "0 to 23.94"
-   "WTA", "``wta_element``, and ``group_sink``, ``merge_switch``, ``bias_reference`` in the periphery", "23.94 to 38.94"
-   "mirror", "``input_mirror``", "38.94 to 56.94"
-   "photodiode", "``photodiode``", "56.94 to 76.79"
+   "WTA", "``wta_element``, and ``group_sink``, ``merge_switch``, ``bias_reference`` in the periphery", "23.94 to 44.44"
+   "mirror", "``input_mirror``", "44.44 to 62.44"
+   "photodiode", "``photodiode``", "62.44 to 82.29"
 
 .. csv-table::
    :header-rows: 1
@@ -131,12 +131,12 @@ on every rail of its own net and on no other.
    :header-rows: 1
 
    "Net", "Rails (y, µm)", "Joined by"
-   "``VSS``", "22.94 to 24.94 (output and WTA rows, and the periphery's rail), 49.54 to 50.54, 75.79 to 76.79", "abutment along the WTA row, strap at 41.2 µm, the shield's via stacks and the ring"
+   "``VSS``", "22.94 to 24.94 (output and WTA rows, and the periphery's rail), 55.04 to 56.04, 81.29 to 82.29", "abutment along the WTA row, strap at 41.2 µm, the shield's via stacks and the ring"
    "``VSS`` of ``bias_decap``", "0 to 1", "a strap of its own at x = 25.5 µm under ``bias_reference`` to that cell's ``VSS`` rail"
-   "``VDD``", "14.79 to 15.19, 38.94 to 39.94, ``bias_reference`` 44.14 to 45.14", "strap at 36.4 µm"
-   "``vsp``", "14.19 to 14.59, ``bias_reference`` 40.34 to 40.74", "strap at 34.8 µm"
-   "``vbn``", "55.49 to 55.89, periphery 25.24 to 25.74, ``bias_decap`` 1.3 to 1.8", "strap at 38.0 µm"
-   "``vcasc``", "56.24 to 56.64, ``bias_reference`` 59.94 to 60.44", "strap at 39.6 µm"
+   "``VDD``", "14.79 to 15.19, 43.44 to 45.44 (the WTA row's rail and the mirror row's, abutted), ``bias_reference`` 44.14 to 45.14", "strap at 36.4 µm, one via where the mirror row's rail and the reference's overlap"
+   "``vsp``", "14.19 to 14.59, ``bias_reference`` 40.34 to 40.74, a 4 µm stub in each element at 25.14 to 25.64", "strap at 34.8 µm, and a metal3 riser in every pixel and dummy column, 7 µm from the column's left edge, from the output row's rail to the element's stub"
+   "``vbn``", "60.99 to 61.39, periphery 25.24 to 25.74, ``bias_decap`` 1.3 to 1.8", "strap at 38.0 µm"
+   "``vcasc``", "61.74 to 62.14, ``bias_reference`` 59.94 to 60.44", "strap at 39.6 µm"
    "``VDDD``, ``VSSD``", "0.6 to 1.0, 0 to 0.4", "carried to column 2, where their pins are"
 
 The pixel rails stop 0.3 µm short of ``bias_reference``, whose own rails at
@@ -303,7 +303,7 @@ Light shield and substrate ring
 -------------------------------
 
 A metal5 plate tied to ``VSS`` covers the mirror and WTA rows of every pixel
-and dummy column, from y = 22.94 µm to 56.94 µm and from x = 187 µm to
+and dummy column, from y = 22.94 µm to 62.44 µm and from x = 187 µm to
 561 µm, so that the nanoampere junctions of the mirror and the element (the
 n+ drain of M_S on ``a`` among them) see no light. Each column has two via
 stacks (via2 to via4) on the ``VSS`` rail at the bottom of the WTA row. The
@@ -348,11 +348,11 @@ areas below, given for the default tile.
    :header-rows: 1
 
    "Area", "x (µm)", "y (µm)", "Reason"
-   "array (both dummy columns included) above the output row", "187 to 561", "23.94 to 76.79", "the photo regions with at least 1 µm around them, and the nanoampere nodes of the mirror and WTA rows"
-   "``bias_decap``", "0 to 17", "0 to 76.79", "the ``vbn`` decoupling capacitor"
-   "``bias_reference`` and the column above it", "17 to 34", "23.94 to 76.79", "the reference's bias nodes"
+   "array (both dummy columns included) above the output row", "187 to 561", "23.94 to 82.29", "the photo regions with at least 1 µm around them, and the nanoampere nodes of the mirror and WTA rows"
+   "``bias_decap``", "0 to 17", "0 to 82.29", "the ``vbn`` decoupling capacitor"
+   "``bias_reference`` and the column above it", "17 to 34", "23.94 to 82.29", "the reference's bias nodes"
    "window onto ``ibias`` (left open)", "32.49 to 34", "23.94 to 39.64", "access to the ``ibias`` pin from below and from column 2"
-   "band over the carried ``vbn`` and ``vcasc`` rails", "34 to 187", "54.99 to 60.94", "``vbn`` sets every mirror and group sink, ``vcasc`` every cascode"
+   "band over the carried ``vbn`` and ``vcasc`` rails", "34 to 187", "59.44 to 62.64", "``vbn`` sets every mirror and group sink, ``vcasc`` every cascode"
 
 Over-the-cell routing is open in the output row from column 1 to the right
 end, where every ``bit`` and ``out`` pin lies, and in the group-sink and
@@ -376,7 +376,8 @@ every pin's place and direction, and that the obstructions alone cover every
 photo region with 1 µm around it and every mirror and WTA leaf on li1 and
 metal1 to metal5, with every pin left clear on its own layer.
 
-The default tile's LEF was read into OpenROAD 26Q2 with the
+The default tile's LEF, before the WTA element was redrawn (81.39 µm tall),
+was read into OpenROAD 26Q2 with the
 ``sky130_fd_sc_hd`` technology LEF on 2026-12-20, outside CI, and placed in a
 660 µm by 140 µm die. Every pin, the supplies taken as signals, was routed to
 a pin on the die edge on metal1 to metal5, and detailed routing ended with no
@@ -423,29 +424,27 @@ Sign-off
 
 ``make`` also builds ``n21_k5`` from ``config/n21_k5.tcl`` (``n 21 k 5``,
 the 21-input case of the source paper, with two switches on each branch),
-and both tiles are in signoff's cell list with ``density = true``. The last
-runs of ``signoff run signoff/line_detector.toml --only lvs,pex,lef`` and
-``--only drc`` on 2026-12-20, after ``n21_k5`` took its second switches,
-gave:
+and both tiles are in signoff's cell list with ``density = true``. The run
+of ``signoff run signoff/line_detector.toml`` on 2026-12-20, after the chosen
+WTA element was drawn, gave:
 
 .. csv-table::
    :header-rows: 1
 
    "Figure", "``line_detector``", "``n21_k5``"
-   "size in the LEF", "565.6 µm by 81.39 µm", "650.6 µm by 81.39 µm"
-   "LVS", "1106 devices and 46 pins match", "1159 devices and 48 pins match"
-   "wiring capacitance", "4159 fF", "4570 fF"
+   "size in the LEF", "565.6 µm by 86.89 µm", "650.6 µm by 86.89 µm"
+   "LVS", "1216 devices and 46 pins match", "1274 devices and 48 pins match"
+   "wiring capacitance", "4578 fF", "5006 fF"
    "DRC (Magic full rules and KLayout with density)", "no violation", "no violation"
    "LEF", "46 pins, no metal outside a pin or obstruction", "48 pins, the same"
 
-The density deck's log gives, for ``line_detector``, 4.5 % of li1, 6.6 % of
-metal1, 9.4 % of metal2, 14.2 % of metal3, 12.6 % of metal4 and 27.6 % of
-metal5, against limits of 60 % (li1 to metal4) and 76 % (metal5). In the same
-run's extraction each group net carries 261 fF to 350 fF of wiring (``sink2``
-the most, with the switches' ``sb`` sides), and the follower's gate node of
-a mirror carries 10.9 fF against 6.9 fF in the lone cell, because the
-shield lies over its MIM plate. ``a`` and ``pd`` of a pixel carry 4.8 fF and
-28.0 fF.
+The GDS of ``line_detector`` has 4.7 % of its area in li1, 6.8 % in metal1,
+9.9 % in metal2, 13.7 % in metal3, 11.9 % in metal4 and 30.0 % in metal5
+(measured with KLayout's Python module on the same day), against limits of
+60 % (li1 to metal4) and 76 % (metal5). In the same run's extraction each
+group net carries 270 fF to 360 fF of wiring (``sink2`` the most, with the
+switches' ``sb`` sides), the follower's gate node of a mirror carries
+9.4 fF, and ``a`` and ``pd`` of a pixel carry 9.4 fF and 28.0 fF.
 
 Tiles of n = 2, k = 2, of n = 9, k = 8, of n = 6, k = 3 at 1.49 µA and of
 n = 7, k = 4 at 1.65 µA passed signoff's DRC with density and LVS in a run
@@ -468,7 +467,8 @@ Faults
 The rule script also reports the shorted tracks, as a metal3 shape with two
 labels. The swap keeps every net's devices, so LVS passes it: ``signoff run
 --only lvs`` on a copy with the patch applied matched 1106 devices and 46
-ports (2026-12-20). Only the rule script sees that the column in place 3 is
+ports (2026-12-20, before the WTA element was redrawn). Only the rule
+script sees that the column in place 3 is
 tapped onto ``sink4``. The shorted tracks also leave four winners in
 centroid mode, which the sweep bench of row 6 will show. With the ring
 deleted, DRC and LVS still pass (run of 2026-12-20 on a patched copy), so
