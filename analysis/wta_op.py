@@ -23,8 +23,10 @@ xs2 a2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=18
 istarve vsp 0 dc {starve}
 xstarve vsp vsp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
 
-x1 a1 d1 sink vsp vdd 0 wta_element
-x2 a2 d2 sink vsp vdd 0 wta_element
+* the elements' own supply, so that their clamp current is read alone
+velem velem 0 {vdd}
+x1 a1 d1 sink vsp velem 0 wta_element
+x2 a2 d2 sink vsp velem 0 wta_element
 xo1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 xo2 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1
 isink sink 0 dc {sink}
@@ -38,12 +40,14 @@ let margin = v(d1) - v(sink)
 let headroom = {vdd} - v(a1)
 echo "mf_margin_v = $&margin"
 echo "headroom_v = $&headroom"
+let element = -i(velem) / 2 * 1e6
+echo "element_ua = $&element"
 .endc
 .end
 """
 
 
-NAMES = ("sink_v", "winner_a_v", "loser_a_v", "mf_margin_v", "headroom_v")
+NAMES = ("sink_v", "winner_a_v", "loser_a_v", "mf_margin_v", "headroom_v", "element_ua")
 SINK_MAX_V = 0.5
 MF_MARGIN_MIN_V = 0.15
 
@@ -94,11 +98,11 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda case: simulate(table[case[0]], netlist, 12e-9, 10e-9, case[2], folder), cases))
 
-    print(f"{'corner':8} {'mode':9} {'sink_v':>7} {'winner_a':>9} {'loser_a':>8} {'mf_margin':>9} {'headroom':>8}")
+    print(f"{'corner':8} {'mode':9} {'sink_v':>7} {'winner_a':>9} {'loser_a':>8} {'mf_margin':>9} {'headroom':>8} {'element_ua':>10}")
     found = []
     for (name, mode, sink), values in zip(cases, results):
         print(f"{name:8} {mode:9} {values['sink_v']:7.3f} {values['winner_a_v']:9.3f} {values['loser_a_v']:8.3f} "
-              f"{values['mf_margin_v']:9.3f} {values['headroom_v']:8.3f}")
+              f"{values['mf_margin_v']:9.3f} {values['headroom_v']:8.3f} {values['element_ua']:10.4f}")
         if mode == "maximum":
             found += [f"{name}: {problem}" for problem in problems(values)]
     if found:

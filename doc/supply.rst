@@ -11,14 +11,15 @@ together. The sum therefore bounds the detector's current from above. The
 .. csv-table::
    :header-rows: 1
 
-   "Branch", "Centroid mode", "Maximum mode", "Source (runs of 2026-12-19)"
+   "Branch", "Centroid mode", "Maximum mode", "Source (runs of 2026-12-19 unless dated)"
    "Group sinks, 5 x 1.498 µA", "7.49 µA", "7.49 µA, all through one winner", "``make group_sink``, ff, 125 °C, group net at 0.5 V"
    "Output copies of the winners", "5 x 1.41 µA = 7.04 µA", "one clipped copy, 1.41 µA", "``make output_load``, ff, 125 °C, on the load with the model's temperature coefficient"
    "Output copies of the losers", "15 x 0.036 µA = 0.54 µA", "19 x 0.036 µA = 0.68 µA", "``make output_load``, ff, 125 °C"
    "Bias reference, 1.5 µA reference and 0.329 µA of its own", "1.83 µA", "1.83 µA", "``make bias_reference``, ff, 125 °C"
    "Input mirrors at 10 nA, 20 x 0.229 µA", "4.58 µA", "4.58 µA", "``make mirror_loop``, ff, 125 °C"
    "Output buffers at rest, 20 x 0.0995 µA", "1.99 µA", "1.99 µA", "``make output_load``, largest over ``out`` from 0 V to 1.8 V"
-   "Total", "23.5 µA", "18.0 µA", ""
+   "Clamp followers of the WTA elements, 22 x 0.101 µA", "2.22 µA", "2.22 µA", "``make wta_op`` (2026-12-20), ff, 125 °C, dummy columns included"
+   "Total", "25.7 µA", "20.2 µA", ""
 
 The group sink line carries the winners' output diodes too, because each
 diode passes its group's sink current. A winner's copy drives its ``out``
@@ -33,11 +34,12 @@ the pixel current. Per cell it lies between 0.174 µA (ss, -40 °C) and
 0.229 µA (ff, 125 °C) at 10 nA. At 125 °C the drawn photodiode's dark
 current of 2.75 nA is mirrored too and is included in that figure.
 
-The element chosen by the sizing study of the WTA loop (see WTA element,
-Sizing study) adds a clamp follower biased from ``vsp`` in every element.
-On the study's maximum-mode bench at tt it draws 2.0 µA more than the drawn
-element (``make wta_study``, 2026-12-20), which would take the centroid
-total to about 25.5 µA once it is drawn. The table keeps the drawn cells.
+Every element, the two dummies' included, has a clamp follower biased from
+``vsp`` by a 0.42/4 µm pfet, 1:1 with the ``vsp`` diode of
+``bias_reference``. Its line is the element's own supply in ``make wta_op``,
+which stays within 1 % of the 0.1 µA bias at every corner, so the clamp
+itself adds little. The
+sizing study had estimated 2.0 µA for this line on its maximum-mode bench.
 
 The table holds operating points only. While a buffer's Schmitt trigger
 switches on a slowly moving ``out``, its inverter draws up to 11.7 µA from

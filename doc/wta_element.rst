@@ -71,44 +71,46 @@ Operating points
 
 ``make wta_op`` places two extracted elements on one group net, feeds them
 12 nA (winner) and 10 nA (loser) from long pfet mirrors, loads each ``d`` with
-a 4/1 ``pfet_01v8_lvt`` diode (the output diode of ``output_load``) and sinks
-7.5 µA (maximum mode, all five sinks through one winner) or 1.5 µA (centroid
-mode) from the group net. The table gives the figures of that run on
-2026-12-20, with the corner headers that follow signoff's resistor and
-capacitor corners. The run of 2026-12-19 with the kit's typical resistors and
-capacitors gave the same figures except the loser's ``a`` at ss, -40 °C,
-which was 0.8 mV (maximum mode) and 0.5 mV (centroid mode) higher, so that
-it rounded to 1 mV more.
+a 4/1 ``pfet_01v8_lvt`` diode (the output diode of ``output_load``), biases
+the clamp followers from a 0.42/4 µm pfet diode at 0.1 µA on ``vsp`` (as
+``bias_reference`` does in the tile) and sinks 7.5 µA (maximum mode, all five
+sinks through one winner) or 1.5 µA (centroid mode) from the group net. The
+elements take ``VDD`` from a source of their own, and the last column is the
+current of one element from it. The table gives the figures of the run of
+2026-12-20 on the drawn element, with the corner headers that follow
+signoff's resistor and capacitor corners.
 
 .. csv-table::
    :header-rows: 1
 
-   "Corner", "Mode", "Group net", "Winner ``a``", "Loser ``a``", "d - group", "VDD - ``a``"
-   "tt", "maximum", "0.386 V", "1.204 V", "0.065 V", "0.702 V", "0.596 V"
-   "tt", "centroid", "0.387 V", "1.108 V", "0.060 V", "0.870 V", "0.692 V"
-   "ss_cold", "maximum", "0.479 V", "1.370 V", "0.136 V", "0.438 V", "0.430 V"
-   "ss_cold", "centroid", "0.479 V", "1.286 V", "0.103 V", "0.577 V", "0.514 V"
-   "ss_hot", "maximum", "0.288 V", "1.067 V", "0.060 V", "0.855 V", "0.733 V"
-   "ss_hot", "centroid", "0.289 V", "0.951 V", "0.058 V", "1.045 V", "0.849 V"
-   "ff_cold", "maximum", "0.449 V", "1.292 V", "0.106 V", "0.627 V", "0.508 V"
-   "ff_cold", "centroid", "0.450 V", "1.211 V", "0.086 V", "0.775 V", "0.589 V"
-   "ff_hot", "maximum", "0.259 V", "0.986 V", "0.059 V", "1.040 V", "0.814 V"
-   "ff_hot", "centroid", "0.259 V", "0.873 V", "0.057 V", "1.240 V", "0.927 V"
+   "Corner", "Mode", "Group net", "Winner ``a``", "Loser ``a``", "d - group", "VDD - ``a``", "Element supply"
+   "tt", "maximum", "0.328 V", "1.134 V", "0.699 V", "0.761 V", "0.666 V", "0.0998 µA"
+   "tt", "centroid", "0.329 V", "1.039 V", "0.695 V", "0.928 V", "0.761 V", "0.0998 µA"
+   "ss_cold", "maximum", "0.441 V", "1.325 V", "0.825 V", "0.476 V", "0.475 V", "0.0985 µA"
+   "ss_cold", "centroid", "0.442 V", "1.241 V", "0.820 V", "0.615 V", "0.559 V", "0.0986 µA"
+   "ss_hot", "maximum", "0.200 V", "0.960 V", "0.534 V", "0.943 V", "0.840 V", "0.1004 µA"
+   "ss_hot", "centroid", "0.201 V", "0.844 V", "0.529 V", "1.133 V", "0.956 V", "0.1005 µA"
+   "ff_cold", "maximum", "0.411 V", "1.247 V", "0.820 V", "0.665 V", "0.553 V", "0.0992 µA"
+   "ff_cold", "centroid", "0.412 V", "1.165 V", "0.816 V", "0.813 V", "0.635 V", "0.0993 µA"
+   "ff_hot", "maximum", "0.170 V", "0.879 V", "0.531 V", "1.129 V", "0.921 V", "0.1007 µA"
+   "ff_hot", "centroid", "0.170 V", "0.765 V", "0.527 V", "1.330 V", "1.035 V", "0.1008 µA"
 
-The group net stays at or below 0.5 V at every corner, with 21 mV to spare
-at ss, -40 °C, and M_F keeps at least 0.44 V of drain-source voltage where
+The group net stays at or below 0.5 V at every corner, with 59 mV to spare
+at ss, -40 °C, and M_F keeps at least 0.47 V of drain-source voltage where
 0.15 V is needed. ``make wta_op`` exits non-zero when either bound is missed
-in maximum mode. At schematic level, W/L of 10/10 gave 0.486 V and 5/20 gave
-0.535 V at ss, -40 °C, which is why M_S is wider than it is long.
+in maximum mode. The clamp holds the loser's ``a`` 0.35 V to 0.50 V below
+the winner's, where the element before the clamp let it fall to 0.06 V to
+0.14 V. The element's own supply is its follower's bias, which
+``test_wta_op.py`` holds within 25 % of the 0.1 µA of the ``vsp`` diode at
+tt.
 
-The headroom left to the input mirror is the last column. The smallest,
-0.43 V at ss, -40 °C in maximum mode, is more than a long pfet in weak
+The headroom left to the input mirror is the fifth column. The smallest,
+0.475 V at ss, -40 °C in maximum mode, is more than a long pfet in weak
 inversion needs for saturation.
 
-The group net moves 88.0 mV per decade of winner current at tt (1 nA to
-10 nA). The weak-inversion slope ln 10 / (gm/ID), with gm/ID = 25.1 /V from
-the mismatch study, gives 91.6 mV. The test ``test_wta_op.py`` holds the
-two within 15 %.
+The test ``test_wta_op.py`` also checks that the group net moves by
+ln 10 / (gm/ID) per decade of winner current at tt (1 nA to 10 nA), with
+gm/ID = 25.1 /V from the mismatch study, within 15 %.
 
 Loop stability
 --------------

@@ -11,7 +11,8 @@ from analysis import hand, kit, wta_op  # noqa: E402
 
 
 def values(**changes):
-    result = {"sink_v": 0.38, "winner_a_v": 1.2, "loser_a_v": 0.06, "mf_margin_v": 0.89, "headroom_v": 0.6}
+    result = {"sink_v": 0.38, "winner_a_v": 1.2, "loser_a_v": 0.06, "mf_margin_v": 0.89, "headroom_v": 0.6,
+              "element_ua": 0.1}
     result.update(changes)
     return result
 
@@ -42,6 +43,12 @@ def test_group_net_moves_one_decade_as_weak_inversion_predicts(tmp_path):
     assert high["sink_v"] - low["sink_v"] == pytest.approx(expected, rel=0.15)
 
 
+def test_element_supply_is_its_follower_bias(tmp_path):
+    # hand value: M_CB mirrors the 0.1 uA of the vsp diode 1:1, and the clamp adds a few nA at most
+    values = wta_op.simulate(kit.corners()["tt"], ROOT / "cells" / "wta_element.spice", 12e-9, 10e-9, 1.5e-6, tmp_path)
+    assert values["element_ua"] == pytest.approx(wta_op.STARVE_A * 1e6, rel=0.25)
+
+
 SCHEMATIC = ROOT / "cells" / "wta_element.spice"
 
 
@@ -59,7 +66,7 @@ def deck_of(monkeypatch, tmp_path, netlist=SCHEMATIC):
 
 def test_deck_biases_the_clamp_follower_from_vsp(monkeypatch, tmp_path):
     lines = deck_of(monkeypatch, tmp_path)
-    assert "x1 a1 d1 sink vsp vdd 0 wta_element" in lines and "x2 a2 d2 sink vsp vdd 0 wta_element" in lines
+    assert "x1 a1 d1 sink vsp velem 0 wta_element" in lines and "x2 a2 d2 sink vsp velem 0 wta_element" in lines
     assert "istarve vsp 0 dc 1e-07" in lines
     assert "xstarve vsp vsp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4" in lines
 
