@@ -153,13 +153,24 @@ mode and at 1 nA and 36 nA in maximum mode, at every corner. The window is
 times slower. The kick at 0.1 nA in maximum mode is not run: at 1 ns steps
 its 200 µs on twenty mirrors would take about 2,400 s of one core.
 
-The drawn element is unstable. The run of ``make wta_loop`` of 2026-12-20
-(``analysis/wta_loops/wta_loop_drawn.csv``) gives a phase margin of -79.2°
-to -61.7° over the whole range, both modes and all five corners, and every
-one of the 25 kicks runs away (``a`` or the group net ends 0.23 V to
-2.0 V from where it started). The study below chooses the element that replaces it, and
-``test_wta_decision.py`` keeps the drawn element's least-margin point as a
-listed miss (a strict expected failure) until the choice is drawn.
+The drawn element holds. The run of ``make wta_loop`` of 2026-12-20 on the
+extracted cell (``analysis/wta_loops/wta_loop_drawn.csv``) gives a phase
+margin of at least 49.1° (ff, -40 °C, maximum mode, 36 nA) over the whole
+range, both modes and all five corners, and all 25 kicks hold, with ``a``
+and the group net back within 0.007 mV of where they started. At ff,
+125 °C and 0.1 nA the loop gain stays below 1 at every frequency in both
+modes, so there is no crossing to judge (see Sizing study for why).
+``test_wta_decision.py`` runs the drawn element again at its least-margin
+point and holds it to 45° and to the table, and checks every kick in the
+table. The bench's group nets carry 350 fF of track wiring on top of each
+cell's own extracted wiring (about 9 fF on ``sink`` in every element), so
+each holds about 390 fF, while the extracted tile's largest group net
+carries 360 fF in all (see Line detector tile, Sign-off).
+
+The element before this one had M_S of 12/8 µm and nothing else on ``a``.
+The same run on it gave -79.2° to -61.7° over the whole range, and every
+one of its 25 kicks ran away (``a`` or the group net ended 0.23 V to 2.0 V
+from where it started). The study below chose the element that is now drawn.
 
 Sizing study
 ------------
@@ -295,30 +306,34 @@ it to 45° and to the table, and checks every kick in the table.
 Hand model
 ----------
 
-``make hand`` prints a model of the loop beside the loop table of the choice
-at tt, centroid mode, 36 nA. The loop gain is
+``make hand`` prints a model of the loop beside the loop table of the drawn
+element at tt, centroid mode, 36 nA. The loop gain is
 
 T(s) = k(s) (gm_S - s |C_dg|) / (g_a + s C_a), with
 k(s) = gm_F / (gm_F + gmbs_F + s C_g),
 
-where C_a is the capacitor's gate capacitance, M_F's gate and 3.4 fF of
-extracted wiring, and C_g is the group net's 350 fF of wiring with four M_S
-gates and 7.3 fF of cell wiring each. The small-signal values come from the
-operating point of the loop run. g_a is taken from the simulated DC gain,
-because the input mirror's output conductance is not modelled. The run of
-2026-12-20 gives a right-half-plane zero at 3.77 MHz, a group-net pole at
-5.55 MHz and a plateau of 0.325, a unity-gain frequency of 1.26 MHz against
-1.08 MHz simulated, and a phase margin of 59.2° against 59.7°.
-``test_wta_decision.py`` holds the two within 8° and the unity frequencies
-within a factor of 1.3, and checks that half or twice C_dg, gm_S or the
-capacitor breaks that agreement.
+where C_a is C_A's gate capacitance, M_F's gate and 7.1 fF of extracted
+wiring, and C_g is the group net's 350 fF of wiring with four M_S gates
+(both fingers) and 9.0 fF of cell wiring each. The small-signal values come
+from the operating point of the loop run, with M_S's summed over its two
+fingers. g_a is taken from the simulated DC gain, because the input
+mirror's output conductance is not modelled. The run of 2026-12-20 gives
+C_a = 104.4 fF, C_g = 1015 fF, a right-half-plane zero at 3.77 MHz, a
+group-net pole at 5.52 MHz and a plateau of 0.314, a unity-gain frequency of
+1.21 MHz against 1.09 MHz simulated, and a phase margin of 60.2° against
+59.3°. ``test_wta_decision.py`` holds the two within 8° and the unity
+frequencies within a factor of 1.3, and checks that half or twice C_dg, gm_S
+or the capacitor breaks that agreement.
 
 Limits of the study
 -------------------
 
-- The candidates are schematics with the drawn element's extracted wiring.
-  The chosen cell is drawn in the next step, and its loop is measured again
-  on its own extraction.
+- The candidates were schematics with the extracted wiring of the element
+  before the redraw. The chosen cell is now drawn, and its loop is measured
+  again on its own extraction (see Loop stability): 49.1° least against the
+  study's 49.3°. ``make wta_study`` now builds its candidates on the drawn
+  cell's wiring, so a new run of the study would differ slightly from the
+  table above, which was not run again.
 - The loser's ``a`` under the clamp, the group net and the row 4 settling
   come from one group without the tracks' resistance. The tile bench with
   the extracted tile decides row 4.
@@ -336,16 +351,20 @@ Limits of the study
 Matching
 --------
 
-M_S is one of the three devices in each pixel's gain error, and its gate sits
-on the group net rather than on the signal path, so it is made as large as
-the pitch allows. With the measured ``nfet_01v8`` coefficient of
-5.44 mV µm (pair convention) and gm/ID of 25.1 /V, its 96 µm² give a current
-sigma of 0.99 %. The row 3 budget allows a total of 2.57 % per pixel (the
-step of ln 1.2 less 0.75 % for a 0.3 mV group-net drop and 3 % for the WTA's
-own resolution, over the 5.65 sigma range of 20 pixels), so 2.37 % is left
-for the input mirror pair. These figures are printed by ``make hand``. The
-coefficient comes from the pooled fit, which is 12 % to 16 % above the kit's
-own value at areas of 25 µm² and more, so the M_S figure is conservative.
+M_S is one of the three devices in each pixel's gain error. Its gate sits on
+the group net rather than on the signal path, but its area is bounded by
+the capacitor that its transcapacitance asks for (see Sizing study). With
+the measured ``nfet_01v8`` coefficient of 5.44 mV µm (pair convention) and
+gm/ID of 25.1 /V, its 48 µm² in two fingers give a current sigma of 1.40 %,
+and at least 36.3 µm² are needed to leave 2 % for the input mirror pair. The
+row 3 budget allows a total of 2.57 % per pixel (the step of ln 1.2 less
+0.75 % for a 0.3 mV group-net drop and 3 % for the WTA's own resolution,
+over the 5.65 sigma range of 20 pixels), so 2.15 % is left for the mirror
+pair, which has 1.35 % by hand and 1.28 % in its Monte Carlo run (see
+Input mirror), for a pixel sigma of 1.94 %. These figures are printed by
+``make hand``. The coefficient comes from the pooled fit, which is 12 % to
+16 % above the kit's own value at areas of 25 µm² and more, so the M_S
+figure is conservative.
 
 Light
 -----
