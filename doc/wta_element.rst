@@ -175,7 +175,8 @@ from where it started). The study below chose the element that is now drawn.
 Sizing study
 ------------
 
-``make wta_study`` (``analysis/wta_study.py``) compares the drawn element
+In this section the drawn element is the one before the redraw, with M_S of
+12/8 µm and nothing else on ``a``. ``make wta_study`` (``analysis/wta_study.py``) compares it
 with candidates built from the levers of the review: a capacitor on ``a``,
 an M_S reshaped at the same or half the area, a clamp that holds the losers'
 ``a`` a few hundred millivolts below the winner's, and a current gain in the
@@ -192,7 +193,7 @@ Its gate follows the group net through a ``pfet_01v8`` source follower,
 biased from ``vsp`` through a 0.42/4 µm pfet (0.1 µA), so the clamp level
 tracks the winner's ``a`` over the corners. A clamp gate at a fixed voltage
 was not taken into the study, because the winner's ``a`` moves from 0.87 V
-to 1.37 V over the corners and modes (see Operating points), and a fixed
+to 1.37 V over the corners and modes in that element's operating points, and a fixed
 gate would have to hold the losers below the lowest of these everywhere.
 The follower sits either once in each group, with its body on its source,
 or in every element, with its body on VDD.
