@@ -71,44 +71,46 @@ Operating points
 
 ``make wta_op`` places two extracted elements on one group net, feeds them
 12 nA (winner) and 10 nA (loser) from long pfet mirrors, loads each ``d`` with
-a 4/1 ``pfet_01v8_lvt`` diode (the output diode of ``output_load``) and sinks
-7.5 µA (maximum mode, all five sinks through one winner) or 1.5 µA (centroid
-mode) from the group net. The table gives the figures of that run on
-2026-12-20, with the corner headers that follow signoff's resistor and
-capacitor corners. The run of 2026-12-19 with the kit's typical resistors and
-capacitors gave the same figures except the loser's ``a`` at ss, -40 °C,
-which was 0.8 mV (maximum mode) and 0.5 mV (centroid mode) higher, so that
-it rounded to 1 mV more.
+a 4/1 ``pfet_01v8_lvt`` diode (the output diode of ``output_load``), biases
+the clamp followers from a 0.42/4 µm pfet diode at 0.1 µA on ``vsp`` (as
+``bias_reference`` does in the tile) and sinks 7.5 µA (maximum mode, all five
+sinks through one winner) or 1.5 µA (centroid mode) from the group net. The
+elements take ``VDD`` from a source of their own, and the last column is the
+current of one element from it. The table gives the figures of the run of
+2026-12-20 on the drawn element, with the corner headers that follow
+signoff's resistor and capacitor corners.
 
 .. csv-table::
    :header-rows: 1
 
-   "Corner", "Mode", "Group net", "Winner ``a``", "Loser ``a``", "d - group", "VDD - ``a``"
-   "tt", "maximum", "0.386 V", "1.204 V", "0.065 V", "0.702 V", "0.596 V"
-   "tt", "centroid", "0.387 V", "1.108 V", "0.060 V", "0.870 V", "0.692 V"
-   "ss_cold", "maximum", "0.479 V", "1.370 V", "0.136 V", "0.438 V", "0.430 V"
-   "ss_cold", "centroid", "0.479 V", "1.286 V", "0.103 V", "0.577 V", "0.514 V"
-   "ss_hot", "maximum", "0.288 V", "1.067 V", "0.060 V", "0.855 V", "0.733 V"
-   "ss_hot", "centroid", "0.289 V", "0.951 V", "0.058 V", "1.045 V", "0.849 V"
-   "ff_cold", "maximum", "0.449 V", "1.292 V", "0.106 V", "0.627 V", "0.508 V"
-   "ff_cold", "centroid", "0.450 V", "1.211 V", "0.086 V", "0.775 V", "0.589 V"
-   "ff_hot", "maximum", "0.259 V", "0.986 V", "0.059 V", "1.040 V", "0.814 V"
-   "ff_hot", "centroid", "0.259 V", "0.873 V", "0.057 V", "1.240 V", "0.927 V"
+   "Corner", "Mode", "Group net", "Winner ``a``", "Loser ``a``", "d - group", "VDD - ``a``", "Element supply"
+   "tt", "maximum", "0.328 V", "1.134 V", "0.699 V", "0.761 V", "0.666 V", "0.0998 µA"
+   "tt", "centroid", "0.329 V", "1.039 V", "0.695 V", "0.928 V", "0.761 V", "0.0998 µA"
+   "ss_cold", "maximum", "0.441 V", "1.325 V", "0.825 V", "0.476 V", "0.475 V", "0.0985 µA"
+   "ss_cold", "centroid", "0.442 V", "1.241 V", "0.820 V", "0.615 V", "0.559 V", "0.0986 µA"
+   "ss_hot", "maximum", "0.200 V", "0.960 V", "0.534 V", "0.943 V", "0.840 V", "0.1004 µA"
+   "ss_hot", "centroid", "0.201 V", "0.844 V", "0.529 V", "1.133 V", "0.956 V", "0.1005 µA"
+   "ff_cold", "maximum", "0.411 V", "1.247 V", "0.820 V", "0.665 V", "0.553 V", "0.0992 µA"
+   "ff_cold", "centroid", "0.412 V", "1.165 V", "0.816 V", "0.813 V", "0.635 V", "0.0993 µA"
+   "ff_hot", "maximum", "0.170 V", "0.879 V", "0.531 V", "1.129 V", "0.921 V", "0.1007 µA"
+   "ff_hot", "centroid", "0.170 V", "0.765 V", "0.527 V", "1.330 V", "1.035 V", "0.1008 µA"
 
-The group net stays at or below 0.5 V at every corner, with 21 mV to spare
-at ss, -40 °C, and M_F keeps at least 0.44 V of drain-source voltage where
+The group net stays at or below 0.5 V at every corner, with 59 mV to spare
+at ss, -40 °C, and M_F keeps at least 0.47 V of drain-source voltage where
 0.15 V is needed. ``make wta_op`` exits non-zero when either bound is missed
-in maximum mode. At schematic level, W/L of 10/10 gave 0.486 V and 5/20 gave
-0.535 V at ss, -40 °C, which is why M_S is wider than it is long.
+in maximum mode. The clamp holds the loser's ``a`` 0.35 V to 0.50 V below
+the winner's, where the element before the clamp let it fall to 0.06 V to
+0.14 V. The element's own supply is its follower's bias, which
+``test_wta_op.py`` holds within 25 % of the 0.1 µA of the ``vsp`` diode at
+tt.
 
-The headroom left to the input mirror is the last column. The smallest,
-0.43 V at ss, -40 °C in maximum mode, is more than a long pfet in weak
+The headroom left to the input mirror is the fifth column. The smallest,
+0.475 V at ss, -40 °C in maximum mode, is more than a long pfet in weak
 inversion needs for saturation.
 
-The group net moves 88.0 mV per decade of winner current at tt (1 nA to
-10 nA). The weak-inversion slope ln 10 / (gm/ID), with gm/ID = 25.1 /V from
-the mismatch study, gives 91.6 mV. The test ``test_wta_op.py`` holds the
-two within 15 %.
+The test ``test_wta_op.py`` also checks that the group net moves by
+ln 10 / (gm/ID) per decade of winner current at tt (1 nA to 10 nA), with
+gm/ID = 25.1 /V from the mismatch study, within 15 %.
 
 Loop stability
 --------------
@@ -151,18 +153,30 @@ mode and at 1 nA and 36 nA in maximum mode, at every corner. The window is
 times slower. The kick at 0.1 nA in maximum mode is not run: at 1 ns steps
 its 200 µs on twenty mirrors would take about 2,400 s of one core.
 
-The drawn element is unstable. The run of ``make wta_loop`` of 2026-12-20
-(``analysis/wta_loops/wta_loop_drawn.csv``) gives a phase margin of -79.2°
-to -61.7° over the whole range, both modes and all five corners, and every
-one of the 25 kicks runs away (``a`` or the group net ends 0.23 V to
-2.0 V from where it started). The study below chooses the element that replaces it, and
-``test_wta_decision.py`` keeps the drawn element's least-margin point as a
-listed miss (a strict expected failure) until the choice is drawn.
+The drawn element holds. The run of ``make wta_loop`` of 2026-12-20 on the
+extracted cell (``analysis/wta_loops/wta_loop_drawn.csv``) gives a phase
+margin of at least 49.1° (ff, -40 °C, maximum mode, 36 nA) over the whole
+range, both modes and all five corners, and all 25 kicks hold, with ``a``
+and the group net back within 0.007 mV of where they started. At ff,
+125 °C and 0.1 nA the loop gain stays below 1 at every frequency in both
+modes, so there is no crossing to judge (see Sizing study for why).
+``test_wta_decision.py`` runs the drawn element again at its least-margin
+point and holds it to 45° and to the table, and checks every kick in the
+table. The bench's group nets carry 350 fF of track wiring on top of each
+cell's own extracted wiring (about 9 fF on ``sink`` in every element), so
+each holds about 390 fF, while the extracted tile's largest group net
+carries 360 fF in all (see Line detector tile, Sign-off).
+
+The element before this one had M_S of 12/8 µm and nothing else on ``a``.
+The same run on it gave -79.2° to -61.7° over the whole range, and every
+one of its 25 kicks ran away (``a`` or the group net ended 0.23 V to 2.0 V
+from where it started). The study below chose the element that is now drawn.
 
 Sizing study
 ------------
 
-``make wta_study`` (``analysis/wta_study.py``) compares the drawn element
+In this section the drawn element is the one before the redraw, with M_S of
+12/8 µm and nothing else on ``a``. ``make wta_study`` (``analysis/wta_study.py``) compares it
 with candidates built from the levers of the review: a capacitor on ``a``,
 an M_S reshaped at the same or half the area, a clamp that holds the losers'
 ``a`` a few hundred millivolts below the winner's, and a current gain in the
@@ -179,7 +193,7 @@ Its gate follows the group net through a ``pfet_01v8`` source follower,
 biased from ``vsp`` through a 0.42/4 µm pfet (0.1 µA), so the clamp level
 tracks the winner's ``a`` over the corners. A clamp gate at a fixed voltage
 was not taken into the study, because the winner's ``a`` moves from 0.87 V
-to 1.37 V over the corners and modes (see Operating points), and a fixed
+to 1.37 V over the corners and modes in that element's operating points, and a fixed
 gate would have to hold the losers below the lowest of these everywhere.
 The follower sits either once in each group, with its body on its source,
 or in every element, with its body on VDD.
@@ -293,30 +307,34 @@ it to 45° and to the table, and checks every kick in the table.
 Hand model
 ----------
 
-``make hand`` prints a model of the loop beside the loop table of the choice
-at tt, centroid mode, 36 nA. The loop gain is
+``make hand`` prints a model of the loop beside the loop table of the drawn
+element at tt, centroid mode, 36 nA. The loop gain is
 
 T(s) = k(s) (gm_S - s |C_dg|) / (g_a + s C_a), with
 k(s) = gm_F / (gm_F + gmbs_F + s C_g),
 
-where C_a is the capacitor's gate capacitance, M_F's gate and 3.4 fF of
-extracted wiring, and C_g is the group net's 350 fF of wiring with four M_S
-gates and 7.3 fF of cell wiring each. The small-signal values come from the
-operating point of the loop run. g_a is taken from the simulated DC gain,
-because the input mirror's output conductance is not modelled. The run of
-2026-12-20 gives a right-half-plane zero at 3.77 MHz, a group-net pole at
-5.55 MHz and a plateau of 0.325, a unity-gain frequency of 1.26 MHz against
-1.08 MHz simulated, and a phase margin of 59.2° against 59.7°.
-``test_wta_decision.py`` holds the two within 8° and the unity frequencies
-within a factor of 1.3, and checks that half or twice C_dg, gm_S or the
-capacitor breaks that agreement.
+where C_a is C_A's gate capacitance, M_F's gate and 7.1 fF of extracted
+wiring, and C_g is the group net's 350 fF of wiring with four M_S gates
+(both fingers) and 9.0 fF of cell wiring each. The small-signal values come
+from the operating point of the loop run, with M_S's summed over its two
+fingers. g_a is taken from the simulated DC gain, because the input
+mirror's output conductance is not modelled. The run of 2026-12-20 gives
+C_a = 104.4 fF, C_g = 1015 fF, a right-half-plane zero at 3.77 MHz, a
+group-net pole at 5.52 MHz and a plateau of 0.314, a unity-gain frequency of
+1.21 MHz against 1.09 MHz simulated, and a phase margin of 60.2° against
+59.3°. ``test_wta_decision.py`` holds the two within 8° and the unity
+frequencies within a factor of 1.3, and checks that half or twice C_dg, gm_S
+or the capacitor breaks that agreement.
 
 Limits of the study
 -------------------
 
-- The candidates are schematics with the drawn element's extracted wiring.
-  The chosen cell is drawn in the next step, and its loop is measured again
-  on its own extraction.
+- The candidates were schematics with the extracted wiring of the element
+  before the redraw. The chosen cell is now drawn, and its loop is measured
+  again on its own extraction (see Loop stability): 49.1° least against the
+  study's 49.3°. ``make wta_study`` now builds its candidates on the drawn
+  cell's wiring, so a new run of the study would differ slightly from the
+  table above, which was not run again.
 - The loser's ``a`` under the clamp, the group net and the row 4 settling
   come from one group without the tracks' resistance. The tile bench with
   the extracted tile decides row 4.
@@ -334,16 +352,20 @@ Limits of the study
 Matching
 --------
 
-M_S is one of the three devices in each pixel's gain error, and its gate sits
-on the group net rather than on the signal path, so it is made as large as
-the pitch allows. With the measured ``nfet_01v8`` coefficient of
-5.44 mV µm (pair convention) and gm/ID of 25.1 /V, its 96 µm² give a current
-sigma of 0.99 %. The row 3 budget allows a total of 2.57 % per pixel (the
-step of ln 1.2 less 0.75 % for a 0.3 mV group-net drop and 3 % for the WTA's
-own resolution, over the 5.65 sigma range of 20 pixels), so 2.37 % is left
-for the input mirror pair. These figures are printed by ``make hand``. The
-coefficient comes from the pooled fit, which is 12 % to 16 % above the kit's
-own value at areas of 25 µm² and more, so the M_S figure is conservative.
+M_S is one of the three devices in each pixel's gain error. Its gate sits on
+the group net rather than on the signal path, but its area is bounded by
+the capacitor that its transcapacitance asks for (see Sizing study). With
+the measured ``nfet_01v8`` coefficient of 5.44 mV µm (pair convention) and
+gm/ID of 25.1 /V, its 48 µm² in two fingers give a current sigma of 1.40 %,
+and at least 36.3 µm² are needed to leave 2 % for the input mirror pair. The
+row 3 budget allows a total of 2.57 % per pixel (the step of ln 1.2 less
+0.75 % for a 0.3 mV group-net drop and 3 % for the WTA's own resolution,
+over the 5.65 sigma range of 20 pixels), so 2.15 % is left for the mirror
+pair, which has 1.35 % by hand and 1.28 % in its Monte Carlo run (see
+Input mirror), for a pixel sigma of 1.94 %. These figures are printed by
+``make hand``. The coefficient comes from the pooled fit, which is 12 % to
+16 % above the kit's own value at areas of 25 µm² and more, so the M_S
+figure is conservative.
 
 Light
 -----
