@@ -136,7 +136,7 @@ the extracted cells: each element has its extracted ``input_mirror`` with
 the drawn photodiode junction on ``pd``, its ``d`` is loaded by the 4/1 µm
 ``pfet_01v8_lvt`` diode of ``output_load``, and each group net has its
 extracted ``group_sink`` and 350 fF of wiring, the largest group net of the
-tile (261 fF to 350 fF). Centroid mode holds the four elements of one group
+tile before the redraw (261 fF to 350 fF, cells included). Centroid mode holds the four elements of one group
 and one sink. Maximum mode holds all twenty elements, five sinks and four
 ``merge_switch`` cells in the tile's star with ``vr`` at VDD. The winner
 (pixel 10) takes 0.1 nA to 36 nA, three times the largest specified input,
@@ -295,12 +295,16 @@ the row 3 budget of 2.57 %.
 The full loop table of the choice, with its kicks, is
 ``analysis/wta_loops/wta_loop_chosen.csv`` (``.venv/bin/python -m
 analysis.wta_loop --candidate chosen``, the second step of
-``make wta_study``). Its least margin is 49.3° at ff, -40 °C, maximum mode,
-36 nA, and all 25 kicks hold. At ff, 125 °C and 0.1 nA the loop gain stays
-below 1 at every frequency, in both modes, so the loop has no crossing
-there. The photodiode's dark current at 125 °C leaves the winner only 3 %
-above the losers, and its ``a`` sits 30 mV to 36 mV above theirs, where the
-DC loop gain is 0.19 to 0.95.
+``make wta_study``). It was run again on 2026-12-20 after the redraw, on the
+drawn cell's wiring, because the candidates are now built on it. Its least
+margin is 50.1° at ff, -40 °C, maximum mode, 36 nA (49.3° on the old
+wiring, as in the sizing table, which was not run again), and all 25 kicks
+hold. The drawn cell's own table lies 1.0° below it at that point. At ff,
+125 °C and 0.1 nA the loop gain stays below 1 at every frequency, in both
+modes, so the loop has no crossing there. The photodiode's dark current at
+125 °C leaves the winner only 3 % above the losers, and its ``a`` sits
+30 mV to 36 mV above theirs, where the DC loop gain is 0.19 to 0.95 (0.993
+in centroid mode for the drawn cell, close to 1).
 ``test_wta_decision.py`` runs the choice at its least-margin point and holds
 it to 45° and to the table, and checks every kick in the table.
 
