@@ -10,7 +10,7 @@ TILER := layout/tile.tcl layout/tile_dict.tcl layout/draw.tcl layout/rules.tcl $
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layout tiles schematics extracted bench-tiler tracks hand mismatch wta_op wta_loop wta_study mirror_study mirror_loop noise $(CHARACTERISED) review test signoff clean
+.PHONY: all layout tiles schematics extracted tile_extracted bench-tiler tracks hand mismatch wta_op wta_loop wta_study mirror_study mirror_loop noise tile_op tile_settle $(CHARACTERISED) review test signoff clean
 
 all: layout schematics extracted hand
 
@@ -45,6 +45,9 @@ build/spice/%.spice: cells/%.spice
 extracted: layout
 	signoff extract $(CONFIG) $(LEAVES)
 
+tile_extracted: extracted schematics
+	signoff extract $(CONFIG) line_detector
+
 hand: $(PYTHON)
 	mkdir -p build/analysis
 	$(PYTHON) -m analysis.hand > build/analysis/hand.txt
@@ -71,6 +74,13 @@ wta_study: $(PYTHON) extracted
 	mkdir -p analysis/wta_loops
 	$(PYTHON) -m analysis.wta_study --csv analysis/wta_sizing.csv --loops build/wta_study
 	$(PYTHON) -m analysis.wta_loop --candidate chosen --csv analysis/wta_loops/wta_loop_chosen.csv
+
+# outside CI: the extracted tile at tt, a few minutes of one core each
+tile_op: $(PYTHON) tile_extracted
+	$(PYTHON) -m analysis.tile_bench
+
+tile_settle: $(PYTHON) tile_extracted
+	$(PYTHON) -m analysis.tile_settle
 
 mirror_study: $(PYTHON)
 	$(PYTHON) -m analysis.mirror_study

@@ -13,6 +13,7 @@ azurine-spot reference manual
    bias_reference
    bias_decap
    tile
+   tile_bench
    supply
    mismatch
    design_review

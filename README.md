@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 | `make` | creates the Python environment `.venv`, draws every leaf cell (`build/mag`, `build/gds`, `build/lef`), builds the default detector `line_detector` from `config/line_detector.tcl` and the 21-input tile `n21_k5` (`build/tile`, `build/gds`, `build/lef`) and writes their schematics, copies the leaf schematics to `build/spice`, extracts the leaf layouts (`build/extracted`) and prints the hand analysis |
 | `make test` | extracts the layouts if needed, runs the project's own tests (pytest and tcltest) and ends with a line `N passed, N failed` |
 
-Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner), `make mirror_study` (the input-mirror sizing study, about 3 minutes on 4 cores), `make mirror_loop` (loop stability of the extracted input mirror), `make wta_loop` (loop gain and kick test of the drawn WTA element on its group net, which exits non-zero while that element is unstable), `make wta_study` (the sizing study of the WTA element and the input mirror, about 15 minutes on 6 cores, and the full loop table of its choice with its kicks, about 30 minutes on 2 cores), `make tracks` (the drops along the group tracks of every built tile), `make noise` (the noise cross-check of one mirror stack and of the whole mirror), one characterisation target per leaf cell (`make photodiode`, `make output_load`, `make group_sink`, `make merge_switch`, `make bias_reference`, `make bias_decap`), `make bench-tiler` (the tiler's build time for n = 20 to 320, not run in CI) and `make signoff`. The rule script of the tile runs as `tclsh rules/check_tile.tcl build/tile/line_detector/line_detector.mag`.
+Other targets are `make mismatch` (the Pelgrom study, about 1 minute on 4 cores), `make wta_op` (operating points of `wta_element` at every corner), `make mirror_study` (the input-mirror sizing study, about 3 minutes on 4 cores), `make mirror_loop` (loop stability of the extracted input mirror), `make wta_loop` (loop gain and kick test of the drawn WTA element on its group net, which exits non-zero while that element is unstable), `make wta_study` (the sizing study of the WTA element and the input mirror, about 15 minutes on 6 cores, and the full loop table of its choice with its kicks, about 30 minutes on 2 cores), `make tracks` (the drops along the group tracks of every built tile), `make tile_op` (the run times of the tile testbench on the extracted tile at tt: a power-up, an operating point by Newton's method, a DC continuation step and a 200 µs transient, about 5 minutes of one core), `make tile_settle` (the row 4 case on the extracted tile at tt, which exits non-zero when the row is missed, about 3 minutes of one core), `make noise` (the noise cross-check of one mirror stack and of the whole mirror), one characterisation target per leaf cell (`make photodiode`, `make output_load`, `make group_sink`, `make merge_switch`, `make bias_reference`, `make bias_decap`), `make bench-tiler` (the tiler's build time for n = 20 to 320, not run in CI) and `make signoff`. The rule script of the tile runs as `tclsh rules/check_tile.tcl build/tile/line_detector/line_detector.mag`.
 
 ## Tools
 
