@@ -67,8 +67,8 @@ def with_perimeter(body, pixels):
     """The body with the drawn perimeter given to every extracted photodiode junction.
 
     Magic writes the ps2dn junction with its area only. A second junction beside it with area=0 is not usable,
-    because ngspice's diode scales the model's rs by the area and returns NaN for a zero area, so the drawn
-    perimeter goes onto the extracted junction itself."""
+    because the kit's diode scales its rs by the area: with a zero area ngspice's junction carries nothing and
+    needs gmin stepping, and on the tile it put NaN on every node."""
     found = {}
     lines = []
     for line in body:
