@@ -61,12 +61,11 @@ def row4(corner, folder=BUILD):
         settled, winner_v, loser_v = settle(times, waves, winners, MOVE_AT_S)
         if settled is not None:
             break
-    before = [out for out in (state[f"out{pixel}"] for pixel in range(FIRST, FIRST + GROUPS))]
+    spot = range(FIRST, FIRST + GROUPS)
     return {"corner": corner["name"], "stop_us": stop * 1e6, "settle_us": None if settled is None else settled * 1e6,
             "winner_v": winner_v, "loser_v": loser_v,
-            "start_winner_v": min(before),
-            "start_loser_v": max(state[f"out{pixel}"] for pixel in range(tile.pixels)
-                                 if not FIRST <= pixel < FIRST + GROUPS),
+            "start_winner_v": min(state[f"out{pixel}"] for pixel in spot),
+            "start_loser_v": max(state[f"out{pixel}"] for pixel in range(tile.pixels) if pixel not in spot),
             "supply_before_ua": at_time(times, supply, MOVE_AT_S) * 1e6, "supply_after_ua": supply[-1] * 1e6,
             "reference_ua": reference[-1] * 1e6,
             "stepping": sorted({note for run in runs.values() for note in run.stepping}),
@@ -75,6 +74,9 @@ def row4(corner, folder=BUILD):
 
 def misses(row):
     found = []
+    if row["start_winner_v"] < WINNER_MIN_V or row["start_loser_v"] > LOSER_MAX_V:
+        found.append(f"the operating point before the move is not the spot's (lowest winner "
+                     f"{row['start_winner_v']:.3f} V, highest loser {row['start_loser_v']:.3f} V)")
     if row["settle_us"] is None:
         found.append(f"unsettled at {row['stop_us']:g} us")
     elif round(row["settle_us"], 6) > SETTLE_MAX_US:

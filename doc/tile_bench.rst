@@ -127,7 +127,10 @@ The table is ``analysis/tile_settle.csv`` from ``make tile_settle`` of
    "``ibias``", "1.5 µA", ""
    "stepping in any operating point", "none", ""
 
-``VDDD`` carries 23 pA of the 21.14 µA at rest. The sizing study's one-group
+``make tile_settle`` exits non-zero when a figure misses its limit, when
+the operating point before the move does not hold the spot's winners at
+1.2 V or more and every other ``out`` at 0.3 V or less, or when a run
+needed stepping. ``VDDD`` carries 23 pA of the 21.14 µA at rest. The sizing study's one-group
 bench gave 69.7 µs at tt (see WTA element, Sizing study), and the tile with
 its five groups, tracks and bias takes 4.7 µs longer. The run is one sample
 at one corner, where the sign-off row takes 40 samples.

@@ -339,12 +339,14 @@ def test_the_judge_refuses_missing_or_garbled_waveforms(arguments, message):
 
 
 def row(**changes):
-    found = {"settle_us": 74.3, "stop_us": 200, "winner_v": 1.692, "loser_v": 0.0056, "stepping": []}
+    found = {"settle_us": 74.3, "stop_us": 200, "winner_v": 1.692, "loser_v": 0.0056, "start_winner_v": 1.692,
+             "start_loser_v": 0.0056, "stepping": []}
     found.update(changes)
     return found
 
 
-@pytest.mark.parametrize("changes", [{}, {"settle_us": 100.0}, {"winner_v": 1.2}, {"loser_v": 0.3}])
+@pytest.mark.parametrize("changes", [{}, {"settle_us": 100.0}, {"winner_v": 1.2}, {"loser_v": 0.3},
+                                     {"start_winner_v": 1.2}, {"start_loser_v": 0.3}])
 def test_a_row_at_its_limits_passes(changes):
     assert tile_settle.misses(row(**changes)) == []
 
@@ -355,6 +357,8 @@ def test_a_row_at_its_limits_passes(changes):
     ({"winner_v": 1.1999}, "lowest winner 1.200 V"),
     ({"loser_v": 0.3001}, "highest loser 0.300 V"),
     ({"stepping": ["gmin"]}, "needed gmin stepping"),
+    ({"start_winner_v": 1.1999}, "not the spot's"),
+    ({"start_loser_v": 0.3001}, "not the spot's"),
 ])
 def test_a_row_past_a_limit_is_missed(changes, message):
     found = tile_settle.misses(row(**changes))
