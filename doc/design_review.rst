@@ -24,10 +24,11 @@ step of the order of work in which it will be, and the item stands in
      - In maximum mode at ss, -40 °C a ``pfet_01v8`` output diode leaves the
        winner's ``d`` at or below the group net, M_F leaves saturation and
        three outputs read high.
-     - M_S of ``wta_element`` is 12/8 µm, which holds the group net at
-       0.479 V at ss, -40 °C (at most 0.5 V). The output mirror of
+     - M_S of ``wta_element`` is two fingers of 12/2 µm (24/2 µm, the
+       WTA loop's choice, see DR10), which hold the group net at 0.441 V at
+       ss, -40 °C (at most 0.5 V). The output mirror of
        ``output_load`` is ``pfet_01v8_lvt`` 4/1 µm, which leaves M_F
-       (2/0.5 µm) at least 0.44 V. An 8/0.5 µm lvt copy was dropped because
+       (2/0.5 µm) at least 0.47 V. An 8/0.5 µm lvt copy was dropped because
        it leaks enough at ff and 125 °C to lift a loser to 0.43 V. Row 7
        counts losers above 0.3 V (``max_mode.loser_v``).
      - Done: ``make wta_op`` on the extracted element with the 4/1 µm diode
@@ -42,7 +43,9 @@ step of the order of work in which it will be, and the item stands in
      - Sizing for 99 % per sample: ``analysis/hand.py`` takes the budget to
        2.57 % per pixel with a 0.3 mV drop and 3 % resolution. The Pelgrom
        coefficients are measured first (nfet_01v8 5.44 mV µm, pfet_01v8
-       8.25 mV µm, pfet_01v8_lvt 14.2 mV µm). M_S of 96 µm² takes 0.99 %.
+       8.25 mV µm, pfet_01v8_lvt 14.2 mV µm). M_S of 48 µm² (24/2 µm, set
+       by the WTA loop, see DR10) takes 1.40 %, and the pixel 1.94 % with
+       the input mirror pair.
        Each ``merge_switch`` is 100/0.15 µm, connected as a star on the
        middle group net, so the switches alone drop at most 0.133 mV at ss,
        125 °C. The tiler draws each group net as a 1.8 µm metal3 track
@@ -77,8 +80,12 @@ step of the order of work in which it will be, and the item stands in
        (``make wta_study``, 2026-12-20, see WTA element) keeps the mirror at
        gain 1 and settles the row 4 case of one group, mirror and element
        together with the outputs loaded, in 69.7 µs at tt and 83.0 µs at ss,
-       -40 °C with the chosen element. Open: row 4 on the extracted tile,
-       with the ``settle`` bench (step 4).
+       -40 °C with the chosen element, which is now drawn. On the extracted
+       tile at tt without mismatch, ``make tile_settle`` (2026-12-20)
+       settles the row 4 case in 74.4 µs with the winners' ``out`` at
+       1.692 V and the losers' at 5.6 mV (see Tile testbench).
+       Open: row 4 over 40 samples at five corners, with the ``settle``
+       bench (step 4).
    * - DR4
      - high
      - 12 µm photo regions at the 17 µm pitch leave 5.0 µm between deep
@@ -208,15 +215,19 @@ step of the order of work in which it will be, and the item stands in
        24/2 µm, a 3.5/3.5 µm ``nfet_01v8`` gate capacitor on ``a``, and a
        0.42/8 µm clamp on ``a`` whose gate follows the group net through a
        4/0.5 µm pfet follower in every element. The mirror is kept.
-     - Shown: ``make wta_loop`` on the drawn element, run of 2026-12-20:
-       -79.2° to -61.7° from 0.1 nA to 36 nA in both modes at all five
-       corners, and all 25 kicks lost (``test_wta_decision.py`` keeps its
-       least-margin point as a strict expected failure). Done for the
-       choice, as a schematic with the drawn element's extracted wiring:
-       at least 49.3° and all 25 kicks held (see WTA element, Sizing study),
-       held to 45° at its least-margin point by ``test_wta_decision.py``.
-       Open: the drawn choice, and the row 4 case on the extracted tile
-       (step 4).
+     - Done: ``make wta_loop`` on the drawn, extracted choice (``wta_element``
+       redrawn on 2026-12-20, run of the same day,
+       ``analysis/wta_loops/wta_loop_drawn.csv``): at least 49.1° (ff,
+       -40 °C, maximum mode, 36 nA) from 0.1 nA to 36 nA in both modes at
+       all five corners, and all 25 kicks held. ``test_wta_decision.py``
+       reruns the drawn element at that point and holds it to 45° and to the
+       table. The element before the redraw gave -79.2° to -61.7° and lost
+       all 25 kicks in the same run. ``make hand`` models the loop within
+       0.9° and a factor of 1.11 of the simulation at tt, 36 nA (see WTA
+       element, Hand model). The row 4 case on the extracted tile at tt,
+       which had collapsed, settles in 74.4 µs (``make tile_settle``,
+       2026-12-20, see Tile testbench). Open: row 4 over 40 samples at all
+       five corners, with the ``settle`` bench (step 4).
    * - DR11
      - high
      - The run-time plan counted about 180 tile runs where the benches need
@@ -226,13 +237,19 @@ step of the order of work in which it will be, and the item stands in
      - About 6,000 s of one core for every tile bench, settled states as DC
        sweeps with continuation, transients well under a minute, every bench
        timed before it enters CI.
-     - Open: the run-time table comes with the tile bench frame (step 4).
-       Found so far on the study's benches: operating points with the
-       ``output_load`` cells fail gmin and source stepping at some corners,
-       or fall back to ngspice's transient operating point, which leaves
-       currents out of balance. The study refuses that fallback and takes
-       nodesets on ``out`` or a 1 TΩ shunt (see WTA element, Limits of the
-       study).
+     - Done at tt on the extracted tile with the drawn element
+       (``make tile_op``, 2026-12-20, see Tile testbench): every operating
+       point is found by Newton's method from the nodesets of a 150 µs
+       power-up, with gmin stepping, source stepping and the transient
+       operating point shut off. One operating point from scratch takes
+       76.5 s of one core, a DC continuation step 7.9 s and a 200 µs
+       transient 84.0 s. Why ngspice's stepping failed (a zero-area
+       perimeter junction, the Schmitt triggers' folds under the header's
+       gmin of 1e-15 S, and false solutions past the ``res_xhigh_po``
+       body's limit) is written there. Open: the run-time table of every
+       bench at its slowest corner (step 4). The from-scratch state is
+       about four times the 20 s a run that the budget allows, and the
+       transient is longer than a minute, so neither fits the budget yet.
    * - DR12
      - high
      - A capacitor on ``a`` sized for the margin at 36 nA makes a 1 nA winner
@@ -265,7 +282,8 @@ step of the order of work in which it will be, and the item stands in
        held until about 5 µs at 0.5 µs.
      - Stability is judged by the loop gain, and every kick test runs with a
        maximum step of 1 ns.
-     - Done: ``make wta_loop`` and the choice's loop table, run of
+     - Done: ``make wta_loop`` on the element before the redraw, the
+       choice's loop table and ``make wta_loop`` on the drawn choice, runs of
        2026-12-20 (1 ns steps, 25 kicks each). Not run: the kick at 0.1 nA
        in maximum mode, which would take about 2,400 s of one core.
    * - DR15
