@@ -41,6 +41,13 @@ which stays within 1 % of the 0.1 µA bias at every corner, so the clamp
 itself adds little. The
 sizing study had estimated 2.0 µA for this line on its maximum-mode bench.
 
+The tile itself was first measured in the row 4 case at tt without
+mismatch (``make tile_settle``, 2026-12-20, see Tile testbench): with five
+pixels at 1 nA over 0.1 nA in centroid mode, ``VDD`` and ``VDDD`` carry
+21.14 µA and ``ibias`` 1.5 µA more, 22.6 µA in all, against the table's
+bound of 25.7 µA, which takes every line at its worst corner. The ``supply``
+bench of row 2 covers both modes and all corners.
+
 The table holds operating points only. While a buffer's Schmitt trigger
 switches on a slowly moving ``out``, its inverter draws up to 11.7 µA from
 ``VDDD`` for 2.4 µs to 4.1 µs (``make output_load``). The supply bench must
