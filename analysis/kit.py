@@ -106,6 +106,23 @@ def parse(text, names):
     return values
 
 
+# a value as `print all` writes it, node or branch name first
+PRINTED = re.compile(r"^([\w.#:\[\]()-]+) = (\S+)$")
+
+
+def printed_values(output, pattern=PRINTED):
+    """Every name = number line of an ngspice output, by lower-case name; a line with a garbled number fails."""
+    values = {}
+    for line in output.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from None
+    return values
+
+
 def figures(text, names):
     try:
         return parse(text, names)
@@ -113,5 +130,5 @@ def figures(text, names):
         raise SimulationError(str(error)) from None
 
 
-__all__ = ["corners", "header", "model_lines", "parse", "run_deck", "figures", "SimulationError", "ROOT",
-           "SPICEINIT"]
+__all__ = ["corners", "header", "model_lines", "parse", "run_deck", "figures", "printed_values", "SimulationError",
+           "ROOT", "SPICEINIT"]

@@ -39,7 +39,6 @@ PHOTODIODE = "sky130_fd_pr__model__parasitic__diode_ps2dn"
 STEPPING = {"gmin": re.compile(r"starting (dynamic|true|spice3) gmin stepping", re.I),
             "source": re.compile(r"starting source stepping", re.I),
             "transient": re.compile(r"transient op started", re.I)}
-VALUE = re.compile(r"^([\w.#:\[\]()-]+) = (\S+)$")
 SOURCES = {"vdd", "vddd", "vss", "vssd", "vbias", "vr", "bias_supply", "time"}
 
 
@@ -158,15 +157,7 @@ def stepping(output):
 
 
 def node_values(output):
-    values = {}
-    for line in output.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from None
-    return values
+    return kit.printed_values(output)
 
 
 def physical(values, vdd, pixels, margin=RAIL_MARGIN_V):

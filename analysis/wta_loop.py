@@ -419,14 +419,7 @@ VALUE = re.compile(r"^([\w.#:\[\]]+) = (\S+)$")
 
 def operating_point(output, bench, vdd):
     """Node voltages and source currents of a `print all` after op, refused when a node lies beyond a rail."""
-    values = {}
-    for line in output.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                raise SimulationError(f"ngspice printed {line.strip()!r}, not a number") from None
+    values = kit.printed_values(output, VALUE)
     needed = ([f"{node}{pixel}" for pixel in bench.pixels() for node in ("a", "d")]
               + [f"out{pixel}" for pixel in bench.pixels() if bench.loads == "output"]
               + [f"sink{group}" for group in bench.groups()] + ["vdd#branch"])

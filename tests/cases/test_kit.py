@@ -293,3 +293,13 @@ def test_model_lines_take_the_rescap_files_of_the_corner(res, cap):
 def test_model_lines_refuse_a_garbled_corner(corner, message):
     with pytest.raises(ValueError, match=message):
         kit.model_lines(corner)
+
+
+def test_printed_values_reads_names_with_branches_and_brackets():
+    output = "Circuit: x\nOUT0 = 1.692e+00\nvdd#branch = -2.1e-05\nv(a10) = 0.9\nx1.n[2] = 0.1\nnoise\n"
+    assert kit.printed_values(output) == {"out0": 1.692, "vdd#branch": -2.1e-05, "v(a10)": 0.9, "x1.n[2]": 0.1}
+
+
+def test_printed_values_refuses_a_garbled_number():
+    with pytest.raises(kit.SimulationError, match="not a number"):
+        kit.printed_values("out0 = 1.6.9\n")
