@@ -48,18 +48,6 @@ def test_chosen_loop_table_is_the_chosen_candidate():
     assert f"for {wta_study.CHOSEN}:" in first
 
 
-def test_chosen_candidate_holds_at_its_deciding_point(tmp_path):
-    point = deciding_point(LOOPS / "wta_loop_chosen.csv")
-    assert point[3] >= wta_loop.PHASE_MARGIN_MIN_DEG
-    result = rerun(wta_loop.candidate_named("chosen"), point, tmp_path)
-    assert result["phase_margin_deg"] >= wta_loop.PHASE_MARGIN_MIN_DEG
-    assert result["phase_margin_deg"] == pytest.approx(point[3], abs=0.5)
-
-
-def test_chosen_candidate_holds_every_kick_in_its_table():
-    rows = [row for row in table(LOOPS / "wta_loop_chosen.csv") if row["kick_held"]]
-    assert len(rows) == 25
-    assert all(row["kick_held"] == "yes" for row in rows)
 
 
 # the drawn element
@@ -70,16 +58,23 @@ def test_drawn_loop_table_is_the_drawn_element():
     assert hand.WTA_LOOP_CSV == LOOPS / "wta_loop_drawn.csv"
 
 
-def test_drawn_element_holds_at_its_deciding_point(tmp_path):
-    point = deciding_point(LOOPS / "wta_loop_drawn.csv")
+# the drawn element and the study's choice, each against its own table
+ELEMENTS = [("drawn", "wta_loop_drawn.csv"), ("chosen", "wta_loop_chosen.csv")]
+
+
+@pytest.mark.parametrize("name, csv_name", ELEMENTS)
+def test_element_holds_at_its_deciding_point(tmp_path, name, csv_name):
+    point = deciding_point(LOOPS / csv_name)
     assert point[3] >= wta_loop.PHASE_MARGIN_MIN_DEG
-    result = rerun(wta_loop.DRAWN, point, tmp_path)
+    candidate = wta_loop.DRAWN if name == "drawn" else wta_loop.candidate_named(name)
+    result = rerun(candidate, point, tmp_path)
     assert result["phase_margin_deg"] >= wta_loop.PHASE_MARGIN_MIN_DEG
     assert result["phase_margin_deg"] == pytest.approx(point[3], abs=0.5)
 
 
-def test_drawn_element_holds_every_kick_in_its_table():
-    rows = [row for row in table(LOOPS / "wta_loop_drawn.csv") if row["kick_held"]]
+@pytest.mark.parametrize("csv_name", [csv_name for _, csv_name in ELEMENTS])
+def test_element_holds_every_kick_in_its_table(csv_name):
+    rows = [row for row in table(LOOPS / csv_name) if row["kick_held"]]
     assert len(rows) == 25
     assert all(row["kick_held"] == "yes" for row in rows)
 
