@@ -324,7 +324,13 @@ proc tile::draw {config} {
             set y [lindex [centre $rect] 1]
 
             # rails of one net that overlap on the strap share a via
-            if {[lsearch -exact -real [lmap other $ys {expr {abs($other - $y) < 0.5}}] 1] < 0} {
+            set shared 0
+            foreach other $ys {
+                if {abs($other - $y) < 0.5} {
+                    set shared 1
+                }
+            }
+            if {!$shared} {
                 via2 $x $y
             }
             lappend ys $y
