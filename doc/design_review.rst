@@ -142,10 +142,11 @@ step of the order of work in which it will be, and the item stands in
        (0.1 µA). The inverter after it runs from ``VDDD`` and ``VSSD``.
      - Done: ``.venv/bin/python -m analysis.output_load`` on the extracted
        cell at all five corners, run of 2026-12-19, with ``out`` ramped from
-       0 V to 1.8 V and back: at most 0.099 µA from ``VDD`` and ``VDDD``
-       together at rest, thresholds of 0.557 V to 0.712 V (up) and 0.377 V
-       to 0.456 V (down). While ``y`` switches during a slow ramp the
-       inverter draws up to 11.7 µA for 2.4 µs to 4.1 µs. Open: the
+       0 V to 1.8 V and back: thresholds of 0.557 V to 0.712 V (up) and
+       0.377 V to 0.456 V (down). While ``y`` switches during a slow ramp
+       the inverter draws up to 11.7 µA for 2.4 µs to 4.1 µs. Fails: with
+       ``out`` resting at the upper threshold, ``y`` stays between the
+       rails, and a spot placed so fails row 2 at ff, 125 °C. Open: the
        ``supply`` bench with the three spot positions (step 4).
    * - DR9
      - high

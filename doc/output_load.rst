@@ -21,7 +21,9 @@ by one starving ``pfet_01v8`` of 0.42/4 µm with its gate on ``vsp``, the
 device that ``bias_reference`` biases at 0.1 µA. Every path from ``VDD``
 passes through it, so the trigger never draws more than that, whatever the
 level of ``out``. ``y``, the trigger's output, rests at ``VDD`` or at ``VSS``
-except while it switches. Only ``vsp`` is used. ``vsn`` is not needed.
+except while it switches and while ``out`` rests near the upper threshold,
+where ``y`` stays between the rails and the inverter draws current from
+``VDDD``. Only ``vsp`` is used. ``vsn`` is not needed.
 
 Two other forms were drawn and extracted first. With a second starving
 device for the feedback path, the buffer drew up to 0.144 µA at rest just
@@ -278,11 +280,11 @@ Limits of these results
 
 - While ``out`` passes a threshold slowly, ``y`` takes 2.4 µs to 4.1 µs to
   cross from rail to rail at 9 mV/µs, and the inverter draws up to 11.7 µA in
-  that time. ``out`` can't rest there, because of the hysteresis, but an
-  operating point placed exactly on the upper threshold may find a solution
-  with ``y`` between the rails. Near the upper threshold ``y`` also sags
-  before it switches, to 1.62 V with ``out`` 17 mV to 24 mV below the
-  threshold, which the at-rest figure includes.
+  that time. ``out`` can rest there, for example in a near tie, and ``y``
+  then stays between the rails while the inverter draws current from
+  ``VDDD``. Near the upper threshold ``y`` also sags before it switches, to
+  1.62 V with ``out`` 17 mV to 24 mV below the threshold, which the at-rest
+  figure includes.
 - The corrected load is the simulated load with the model's coefficients
   applied after the fact. The coefficients are the kit's, and the kit's notes
   on the model say that it was fitted to 1.4 kΩ/sq silicon. The winner on the

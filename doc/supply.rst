@@ -5,8 +5,9 @@ Specification row 2 allows 30 µA for the detector, the larger of centroid
 and maximum mode with a spot, ``ibias`` included. Every line of the table
 below is now a measurement on an extracted leaf cell, taken at the corner
 where that line is largest, and the lines are added as if all of them peaked
-together. The sum therefore bounds the detector's current from above. The
-``supply`` bench of row 2 on the tile replaces it once the tile exists.
+together. The sum bounds the detector's current only while no ``out`` rests
+near a Schmitt threshold. The ``supply`` bench of row 2 on the tile will
+replace it.
 
 .. csv-table::
    :header-rows: 1
@@ -17,7 +18,7 @@ together. The sum therefore bounds the detector's current from above. The
    "Output copies of the losers", "15 x 0.036 µA = 0.54 µA", "19 x 0.036 µA = 0.68 µA", "``make output_load``, ff, 125 °C"
    "Bias reference, 1.5 µA reference and 0.329 µA of its own", "1.83 µA", "1.83 µA", "``make bias_reference``, ff, 125 °C"
    "Input mirrors at 10 nA, 20 x 0.229 µA", "4.58 µA", "4.58 µA", "``make mirror_loop``, ff, 125 °C"
-   "Output buffers at rest, 20 x 0.0995 µA", "1.99 µA", "1.99 µA", "``make output_load``, largest over ``out`` from 0 V to 1.8 V"
+   "Output buffers at rest, 20 x 0.0995 µA", "1.99 µA", "1.99 µA", "``make output_load``, on a ramp of ``out``, not while ``out`` rests near the upper threshold"
    "Clamp followers of the WTA elements, 22 x 0.101 µA", "2.22 µA", "2.22 µA", "``make wta_op`` (2026-12-20), ff, 125 °C, dummy columns included"
    "Total", "25.7 µA", "20.2 µA", ""
 
@@ -26,8 +27,7 @@ diode passes its group's sink current. A winner's copy drives its ``out``
 into the load until it clips near VDD, so it carries ``out`` over the load
 and not the full 1.5 µA (1.03 µA at tt, 1.41 µA at ff and 125 °C). The
 losers' copies leak most at ff and 125 °C, where each lifts its ``out`` to
-50 mV. A buffer draws its 0.1 µA only while its ``out`` is high, so 20
-buffers at rest is the worst case and not the normal one.
+50 mV.
 
 The input-mirror line holds the follower's bias and both mirrored copies of
 the pixel current. Per cell it lies between 0.174 µA (ss, -40 °C) and
@@ -53,4 +53,8 @@ switches on a slowly moving ``out``, its inverter draws up to 11.7 µA from
 ``VDDD`` for 2.4 µs to 4.1 µs (``make output_load``). The supply bench must
 therefore place the spot that parks one ``out`` at a threshold (design review
 DR8) and show that the operating point it finds leaves the inverter's input
-at a rail. No run has shown that yet.
+at a rail. It does not: a spot that brings one ``out`` to rest at its upper
+threshold leaves the inverter's input between the rails, and the detector
+then fails row 2 at ff and 125 °C in centroid mode. With no spot, the tied
+outputs can rest there too, and the dark detector draws more than 30 µA at
+ss and 125 °C.

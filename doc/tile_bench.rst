@@ -127,6 +127,9 @@ The table is ``analysis/tile_settle.csv`` from ``make tile_settle`` of
    "``ibias``", "1.5 µA", ""
    "stepping in any operating point", "none", ""
 
+A spot that moves by one pixel, whose old winner keeps most of its current,
+settles more slowly and fails the 100 µs of row 4.
+
 ``make tile_settle`` exits non-zero when a figure misses its limit, when
 the operating point before the move does not hold the spot's winners at
 1.2 V or more and every other ``out`` at 0.3 V or less, or when a run

@@ -27,4 +27,4 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGN
 
 ## Status
 
-All eight leaf cells are drawn: the pixel column of `photodiode`, `input_mirror`, `wta_element` and `output_load` (82.3 um tall), and the periphery cells `group_sink`, `merge_switch`, `bias_reference` and `bias_decap`. Each cell and a strip of three abutted copies pass signoff's drc, lvs, pex and lef checks, and every cell meets its pitch row. Each cell is characterised at the five corners by `make CELL` (for example `make output_load`), and its table is in the reference manual. The `noise` bench meets row 5 at every corner. The `psrr` stretch row is measured and not met (18 dB to 20 dB against 40 dB), for the reasons given in the reference manual. The tiler builds the detector from a dict (`n 20 k 5 pitch 17.0 sink_current 1.5e-6`). It refuses a tile named after one of its own cells, adds merge switches on each branch of the star for long tiles, and accepts n only as far as the group tracks hold 0.3 mV between group nets in maximum mode (for example up to 84 pixels with k = 5). The tiles `line_detector` and `n21_k5` pass signoff's drc (with the density rules), lvs, pex and lef checks, with their interleave, light shield, substrate ring and dummy columns checked by the rule script, and their LEF has its origin at the lower left, routing blockages over the photodiodes and the analog rows, and pin directions, so that it can be placed as a macro. The WTA element is drawn as the sizing study chose it and holds at least 49.1 degrees of loop phase margin over the whole current range at the five corners. The tile testbench reaches the extracted tile's operating points by Newton's method without stepping and settles the row 4 case at tt in 74.4 us (`make tile_settle`, outside CI). The sign-off benches on the tile and two gaps in how signoff extracts and compares the photodiode are listed in `signoff/pending`.
+All eight leaf cells are drawn: the pixel column of `photodiode`, `input_mirror`, `wta_element` and `output_load` (82.3 um tall), and the periphery cells `group_sink`, `merge_switch`, `bias_reference` and `bias_decap`. Each cell and a strip of three abutted copies pass signoff's drc, lvs, pex and lef checks, and every cell meets its pitch row. Each cell is characterised at the five corners by `make CELL` (for example `make output_load`), and its table is in the reference manual. The `noise` bench meets row 5 at every corner. The `psrr` stretch row is measured and not met (18 dB to 20 dB against 40 dB), for the reasons given in the reference manual. The tiler builds the detector from a dict (`n 20 k 5 pitch 17.0 sink_current 1.5e-6`). It refuses a tile named after one of its own cells, adds merge switches on each branch of the star for long tiles, and accepts n only as far as the group tracks hold 0.3 mV between group nets in maximum mode (for example up to 84 pixels with k = 5). The tiles `line_detector` and `n21_k5` pass signoff's drc (with the density rules), lvs, pex and lef checks, with their interleave, light shield, substrate ring and dummy columns checked by the rule script, and their LEF has its origin at the lower left, routing blockages over the photodiodes and the analog rows, and pin directions, so that it can be placed as a macro. The WTA element is drawn as the sizing study chose it and holds at least 49.1 degrees of loop phase margin over the whole current range at the five corners. The tile testbench reaches the extracted tile's operating points by Newton's method without stepping and settles the row 4 case of the specification (five adjacent 1 nA pixels over 0.1 nA, moved by 7 pixels) at tt in 74.4 us (`make tile_settle`, outside CI). A spot that moves by one pixel, whose old winner keeps most of its current, settles more slowly and fails the 100 us of row 4. A spot that brings one `out` to rest at its Schmitt trigger's upper threshold leaves the output buffer's inverter between the rails, and the detector then fails the 30 uA of row 2 at ff, 125 C in centroid mode. The sign-off benches on the tile and two gaps in how signoff extracts and compares the photodiode are listed in `signoff/pending`.
